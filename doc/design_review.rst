@@ -1,0 +1,179 @@
+.. ==========================================================================
+.. design_review.rst    Review findings, fixes and their coverage
+.. ==========================================================================
+
+Design review
+=============
+
+This table holds every finding of the design review of the architecture and of later reviews of the
+plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it.
+
+1. Design review of the architecture
+------------------------------------
+
+The findings R1 to R12 of *Design review of the architecture*, section 2, are listed in the next
+table. The project is at step 1 of the order of work (*ducat-cells architecture*, section 11), so only
+R4 and R5 are covered. Every other row names the step that will add its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - In the slew testbench at tt with Itail = 20 uA, I7 = 40 uA, Cc = 13 pF and CL = 25 pF, the
+       falling edge gave 0.85 V/us (0.95 V/us at ss_cold with the high MiM corner) against the
+       1 V/us limit. The plan's I7/(CL + Cc) predicted 1.08 V/us, whereas the sink also carries the
+       tail current through Cc and SR- = (I7 - Itail)/CL is only 0.8 V/us.
+     - high
+     - The current is split 15/45 uA (60 uA in total, Cc about 11 pF), which gave 1.21 V/us falling
+       at tt and 1.11 V/us at ss_hot in the review's runs. ``analyse`` uses
+       SR- = min(Itail/Cc, (I7 - Itail)/CL').
+     - Not yet covered. Step 5: SR- in ``analyse``. Step 6: slew testbench
+       (benches/ota/slew.sp), row slew_fall.
+   * - R2
+     - A follower step from 2.5 V down to 0.5 V takes the tail node to 0 V, the pair turns off and
+       OUT latches near 18 mV. The 10% point is then crossed while the output falls freely, and the
+       figure reads 0.95 V/us instead of 0.85 V/us.
+     - high
+     - Steps of 1 V inside the input common-mode range at every corner (near 1.5 V and 2.5 V),
+       measured from 10% to 90% of the settled swing as *Lab 5. Two-stage Miller OTA*,
+       section 3.3, requires.
+     - Not yet covered. Step 6: slew testbench (benches/ota/slew.sp), rows slew_rise and
+       slew_fall.
+   * - R3
+     - The supply current was read from the open-loop sweep at Vdm = 0, where a 0.5 mV systematic
+       offset rails the output and gives 37.9 uA at 0.05 V and 60.4 uA at 3.17 V against 59.98 uA
+       in the follower. ngspice also reports i(vdd) as negative, which the command fails.
+     - high
+     - The current is read in the follower at 1.65 V from a source that feeds only the OTA's VDD
+       pin, and is printed as a positive number.
+     - Not yet covered. Step 6: dc testbench (benches/ota/dc.sp), row supply_current.
+   * - R4
+     - ``make test`` built only the SKY130 views, and ota_sg13g2 and the primitive configurations
+       found no GDS and no klayout-pex netlist. The cc_halved patch changed ``blocks/ota.py`` with no
+       build step, and its copy kept the clean views and passed the phase margin.
+     - high
+     - ``make test`` builds the views and the klayout-pex netlists before pytest, and every fault
+       carries a ``build`` line that rebuilds its copy. The SG13G2 views and the klayout-pex
+       netlists join ``make test`` with step 4 and step 8, and stay on signoff/pending until then.
+     - ``make test``, which runs ``make views KIT=sky130`` before pytest and then
+       ``signoff run signoff/prims_sky130.toml``. The fault in signoff/prims_sky130.toml carries
+       ``build = "make views KIT=sky130"``.
+   * - R5
+     - The specification names five planted faults and the plan listed four. The cut in the mirror
+       spacing, which must fail DRC, was missing.
+     - high
+     - mirror_spacing_cut is added with the mirror in the primitive configurations, and again with
+       the OTA layout.
+     - Fault mirror_spacing_cut in signoff/prims_sky130.toml (patch
+       tests/faults/mirror_spacing_cut.patch, must fail drc), run by
+       ``signoff run signoff/prims_sky130.toml`` in CI. It is added again with the OTA layout in
+       step 7.
+   * - R6
+     - A two-node model of the planned sizing gave 70.3 deg clean and 65.3 deg with the driver width
+       halved (2.2 dB less gain, every row passing). Halving Cc gave 58.8 deg, caught by only
+       1.2 deg, and 63.8 deg with Rz = 1/gm6, which escaped. With Rz = 4 kOhm the halved driver
+       still gave 70.6 to 72.9 deg because the driver runs in weak inversion.
+     - high
+     - ``analyse`` evaluates each design fault at the least-margin corner. The second-stage fault
+       narrows the sink (about 50 deg) or the driver by the factor that the analysis shows crossing
+       the limit. A fault that the chosen design passes stays in as a listed miss, and the design
+       is not weakened.
+     - Not yet covered. Step 5: fault evaluation in ``analyse``. Steps 7 and 8: faults cc_halved
+       and sink_narrowed in the OTA configurations of each kit.
+   * - R7
+     - At fs (fast pair, slow driver) with low passives the model gave 63.3 deg, against 65.2 deg at
+       fs with typical passives and 68.6 deg at ff with low. The first lock paired low passives
+       only with ff.
+     - medium
+     - The locked corners pair fs with low passives and sf with high. A crossing study outside CI
+       runs the other passive pairings and the 3.0 V and 3.6 V supply ends.
+     - Not yet covered. Step 6: every OTA testbench at the locked fs and sf corners. Step 9:
+       crossing study outside CI.
+   * - R8
+     - The requirement asks for LVS with KLayout on SG13G2, and the plan runs only the command's
+       Magic and netgen.
+     - medium
+     - No KLayout LVS runner is added. The requirement also says that where a check of the command
+       is asked for, calling the command delivers it and the project writes no runner of its own.
+       LVS on SG13G2 is therefore the command's, and the command holds the klayout-pex netlist,
+       extracted by KLayout, to the schematic.
+     - Not yet covered. Step 4: LVS of the primitives on SG13G2. Step 8: LVS of ota_sg13g2 and its
+       klayout-pex netlist.
+   * - R9
+     - ``.noise`` on the follower at tt and 125 C with a 40/20 pair (gm1 = 46 uS) gave
+       41.8 nV/rtHz at 100 kHz with a 20/10 mirror and 49.9 nV/rtHz with the lab's 12/2 mirror,
+       against 40 nV/rtHz. The plan's 28 nV/rtHz left out the mirror term gm3/gm1 and the
+       thick-oxide flicker.
+     - high
+     - Both terms are budgeted. A 100/2 pair gave gm1 = 143 uS and 23.2 nV/rtHz. The gm/ID tables
+       hold the noise density at 100 kHz for each device.
+     - Not yet covered. Step 5: noise density in the gm/ID tables and input noise in ``analyse``.
+       Step 6: noise testbench (benches/ota/noise.sp), row noise_100k.
+   * - R10
+     - With a 100/2 pair, Cc = 12 pF, a 400/1 driver and no Rz, the driver reaches gm6 of only
+       0.57 mS hot and 0.88 mS cold at 40 uA. The margin was 42 deg at ss_hot, 40 deg at tt and
+       38.5 deg at ff_cold.
+     - high
+     - Rz is part of the design. With 4 kOhm the margin was 73 to 75 deg and gbw_hand_ratio 0.93,
+       while 8 kOhm raised the UGF to 3.75 MHz and the ratio to 1.52, over the locked 1.333. The
+       sizing module gives the Rz window for each kit.
+     - Not yet covered. Step 5: Rz window in the sizing module. Step 6: ac testbench
+       (benches/ota/ac.sp), rows phase_margin and gbw_hand_ratio.
+   * - R11
+     - Two kits with 8 testbenches at 11 corners and 40 mismatch samples make 256 runs at about 5 s
+       of SKY130 model loading each, before fault re-runs, re-extraction and 22 start-up transients
+       of a high-Q crystal (about 2 M steps each at 40 points a cycle). The estimate exceeds the
+       60-minute CI limit on 2 cores.
+     - high
+     - The crystal's f and Q are stated with a step budget and a motional-current initial
+       condition, and every testbench sets ``minutes``. Each configuration's sign-off time is
+       measured on two cores and kept within a 45-minute plan.
+     - Not yet covered. Step 6 onwards: ``minutes`` on every testbench. Step 10: the crystal's
+       step budget, and the whole CI run on two cores held to the 45-minute plan.
+   * - R12
+     - The specification asks for LU.b and the wide-metal spacing rules on IHP to be measured by a
+       script of the project's own as well, and the plan had none.
+     - medium
+     - ``checks/ihp_rules.py`` runs on every SG13G2 layout, with cases just past each rule.
+     - Not yet covered. Step 4: IHP rule script on every SG13G2 layout, with its own cases.
+
+2. Second review of the plan
+----------------------------
+
+The case of *Cases from a second review of the plan* (issue 4) is listed in the next table. It
+concerns the Pierce amplifier, which is built at step 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - startup.settled can read 1 for a dead, a still-growing or an unregulated oscillator. A dead
+       core rings from its seeded motional current, and with Q = 50,000 a 1,000-cycle run decays
+       by only exp(-1000 pi/50000), about 6%, staying within 10% of its final value. A core still
+       growing at 4,000 cycles per e-fold keeps its last 400 cycles within 10% of the final sample,
+       and a core whose peak detector has no effect grows until it clips at the rails and stays
+       there. Each case reads settled = 1.
+     - high (the row would pass an oscillator that is not regulated)
+     - The start-up testbench states a target amplitude window below clipping. It prints
+       settled = 1 only if the final amplitude lies inside the window, stays within 10% of its
+       final value over the whole last quarter of the run, and the core current has fallen below
+       its value at start-up. The run lasts 0.8 Q cycles (40,000 at Q = 50,000), over which the
+       seeded ring-down of a dead core falls by 92%, and by 47% over the last quarter alone. The
+       rule is set out in *Pierce oscillator amplifier*, section 3.
+     - Not yet covered, since the testbench is not built. Listed on signoff/pending as
+       pierce_sky130:spec:startup_settled and pierce_sg13g2:spec:startup_settled. Step 10: the
+       start-up testbench with three own cases (dead core, still growing, detector cut), each of
+       which must print settled = 0.

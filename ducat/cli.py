@@ -1,0 +1,45 @@
+# ============================================================================
+# ducat/cli.py : command line (python -m ducat)
+# ============================================================================
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from ducat.cells import test_cells
+from ducat.emit import lef_text, subckt_text, write_gds
+
+__all__ = ["main", "write_views"]
+
+
+def write_views(kit: str, out: Path) -> list[str]:
+    """Write GDS, SPICE and LEF of every test cell; return the cell names."""
+    cells = test_cells(kit)
+    drawings = [cell.draw() for cell in cells]
+    for folder in ("gds", "spice", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    header = f"written by python -m ducat views --kit {kit}; do not edit"
+    for cell, drawing in zip(cells, drawings):
+        write_gds(drawing, out / "gds" / f"{drawing.name}.gds")
+        (out / "spice" / f"{drawing.name}.spice").write_text(
+            subckt_text(drawing, f"{type(cell).__name__}, {header}"))
+        (out / "lef" / f"{drawing.name}.lef").write_text(lef_text(drawing))
+    return [drawing.name for drawing in drawings]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m ducat")
+    commands = parser.add_subparsers(dest="command", required=True)
+    views = commands.add_parser("views", help="write GDS, SPICE and LEF of the test cells")
+    views.add_argument("--kit", required=True)
+    views.add_argument("--out", type=Path, required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        names = write_views(arguments.kit, arguments.out)
+    except ValueError as error:
+        print(f"ducat: {error}", file=sys.stderr)
+        return 2
+    print(f"views of {', '.join(names)} in {arguments.out}")
+    return 0

@@ -1,0 +1,8 @@
+# ============================================================================
+# ducat/emit/__init__.py : SPICE, GDS and LEF writers
+# ============================================================================
+from ducat.emit.gds import write_gds
+from ducat.emit.lef import lef_text
+from ducat.emit.spice import subckt_text
+
+__all__ = ["lef_text", "subckt_text", "write_gds"]

@@ -1,0 +1,25 @@
+# ============================================================================
+# ducat/emit/spice.py : subcircuit writer
+# ============================================================================
+from __future__ import annotations
+
+from ducat.geometry import Drawing
+
+__all__ = ["subckt_text", "um"]
+
+
+def um(value: int, dbu_um: float) -> str:
+    return f"{round(value * dbu_um, 6):g}"
+
+
+def subckt_text(drawing: Drawing, header: str) -> str:
+    """One .subckt with a line for every drawn finger and no m= factor."""
+    dbu = drawing.kit.dbu_um
+    lines = [f"* {drawing.name}: {header}", f".subckt {drawing.name} {' '.join(drawing.ports)}"]
+    for device in drawing.devices:
+        lines.append(
+            f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {device.model}"
+            f" w={um(device.w, dbu)} l={um(device.l, dbu)}"
+        )
+    lines.append(f".ends {drawing.name}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,114 @@
+# ============================================================================
+# ducat/kits/__init__.py : process kits known to the library
+# ============================================================================
+from __future__ import annotations
+
+from dataclasses import dataclass
+from types import MappingProxyType
+from typing import Mapping
+
+__all__ = ["Kit", "Layer", "MosRules", "get_kit", "KNOWN_KITS"]
+
+
+@dataclass(frozen=True)
+class Layer:
+    """GDS layer and datatype, with the LEF name for routing layers."""
+
+    gds_layer: int
+    datatype: int
+    lef_name: str = ""
+
+
+@dataclass(frozen=True)
+class MosRules:
+    """Drawing rules of one device family, in database units."""
+
+    # device limits
+    min_w: int
+    min_l: int
+
+    # diffusion and poly
+    diff_space: int
+    poly_space: int
+    poly_endcap: int
+    poly_to_diff: int
+
+    # contacts to diffusion, poly and taps
+    contact: int
+    contact_space: int
+    contact_to_gate: int
+    contact_diff_enclosure: int
+    contact_diff_end: int
+    contact_poly_enclosure: int
+    contact_poly_end: int
+    poly_contact_to_diff: int
+    poly_contact_implant: int
+    contact_tap_end: int
+
+    # local interconnect and first metals
+    li_width: int
+    li_space: int
+    li_end: int
+    mcon: int
+    mcon_space: int
+    m1_mcon_enclosure: int
+    m1_mcon_end: int
+    m1_width: int
+    m1_space: int
+    via: int
+    via_space: int
+    via_enclosure: int
+    via_end: int
+    m2_width: int
+    m2_space: int
+
+    # implants, wells and the thick-oxide marker
+    implant_enclosure: int
+    well_enclosure: int
+    marker_enclosure: int
+    tap_to_diff: int
+
+
+@dataclass(frozen=True)
+class Kit:
+    """Layers, rules and device names that the generators draw with."""
+
+    name: str
+    dbu_um: float
+    grid: int
+    layers: Mapping[str, Layer]
+    label_datatypes: Mapping[str, tuple[int, int]]
+    nfet: str
+    pfet: str
+    rules: MosRules
+
+    def layer(self, name: str) -> Layer:
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise ValueError(f"kit {self.name} has no layer {name!r}") from None
+
+    def on_grid(self, value: int) -> bool:
+        return value % self.grid == 0
+
+    def device(self, polarity: str) -> str:
+        if polarity == "n":
+            return self.nfet
+        if polarity == "p":
+            return self.pfet
+        raise ValueError(f"polarity must be 'n' or 'p', got {polarity!r}")
+
+
+def frozen_map(mapping: dict) -> Mapping:
+    return MappingProxyType(dict(mapping))
+
+
+def get_kit(name: str) -> Kit:
+    if name == "sky130":
+        from ducat.kits.sky130 import SKY130
+
+        return SKY130
+    raise ValueError(f"kit {name!r} is unknown; known kits: {', '.join(KNOWN_KITS)}")
+
+
+KNOWN_KITS: tuple[str, ...] = ("sky130",)

@@ -1,0 +1,115 @@
+# ============================================================================
+# tests/test_views.py : SPICE, GDS and LEF of the test cells agree
+# ============================================================================
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+import ducat.cells
+
+CELLS = [cell.name for cell in ducat.cells.test_cells("sky130")]
+
+# SKY130 layer and datatype pairs
+LABEL_LAYERS = {
+    "li1":  (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+}
+DIFF = (65, 20)
+POLY = (66, 20)
+
+MULTIPLIER = re.compile(r"(?:^|\s)m\s*=", re.IGNORECASE)
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def read_spice(path: Path) -> tuple[list[str], list[dict[str, str]]]:
+    ports: list[str] = []
+    devices: list[dict[str, str]] = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx":
+            devices.append(dict(word.lower().split("=", 1) for word in words if "=" in word))
+    return ports, devices
+
+
+def read_gds(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def region(layout: kdb.Layout, top: kdb.Cell, layer: tuple[int, int]) -> kdb.Region:
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
+def gds_labels(layout: kdb.Layout, top: kdb.Cell) -> set[str]:
+    labels: set[str] = set()
+    for layer in LABEL_LAYERS.values():
+        shapes = top.begin_shapes_rec(layout.layer(*layer))
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                labels.add(shapes.shape().text_string)
+            shapes.next()
+    return labels
+
+
+def read_lef(path: Path) -> tuple[set[str], tuple[float, float]]:
+    text = path.read_text()
+    pins = set(re.findall(r"^\s*PIN\s+(\S+)", text, re.MULTILINE))
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    assert size, f"no SIZE in {path.name}"
+    return pins, (float(size.group(1)), float(size.group(2)))
+
+
+# ----------------------------------------------------------------------------
+# Ports and outline
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_ports_agree(views, cell):
+    ports, _ = read_spice(views / "spice" / f"{cell}.spice")
+    labels = gds_labels(*read_gds(views / "gds" / f"{cell}.gds"))
+    pins, _ = read_lef(views / "lef" / f"{cell}.lef")
+    assert ports
+    assert set(ports) == labels == pins
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_size_matches_gds(views, cell):
+    layout, top = read_gds(views / "gds" / f"{cell}.gds")
+    _, (width, height) = read_lef(views / "lef" / f"{cell}.lef")
+    box = top.bbox()
+    assert width == pytest.approx(box.width() * layout.dbu, abs=1e-6)
+    assert height == pytest.approx(box.height() * layout.dbu, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_gates_match_netlist(views, cell):
+    _, devices = read_spice(views / "spice" / f"{cell}.spice")
+    layout, top = read_gds(views / "gds" / f"{cell}.gds")
+    gates = (region(layout, top, DIFF) & region(layout, top, POLY)).merged()
+
+    # y extent is w, x extent is l
+    drawn = sorted((round(gate.bbox().height() * layout.dbu, 3), round(gate.bbox().width() * layout.dbu, 3))
+                   for gate in gates.each())
+    netlisted = sorted((float(device["w"]), float(device["l"])) for device in devices)
+    assert gates.count() == len(devices)
+    assert drawn == netlisted
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_has_no_multiplier(views, cell):
+    lines = (views / "spice" / f"{cell}.spice").read_text().splitlines()
+    assert [line for line in lines if not line.startswith("*") and MULTIPLIER.search(line)] == []

@@ -1,0 +1,79 @@
+# ducat-cells
+
+ducat-cells is a typed Python library of analog layout primitives. Each primitive is a frozen
+dataclass whose one geometry writes its SPICE subcircuit, its GDS (through klayout.db) and its LEF
+macro, so the netlist ports, the layout pin labels and the LEF pins carry the same names. The library
+is meant to carry a low-noise two-stage Miller OTA through extraction and sign-off on SKY130 and IHP
+SG13G2.
+
+This release holds the library core and the interdigitated current mirror on SKY130, drawn by the
+project's own code from nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers. Its two test cells are clean in
+the kit's KLayout DRC and Magic's full rules, match their schematics in LVS, and are simulated after
+extraction at three corners. Everything else of the specification is listed in signoff/pending.
+
+## 1. Set-up on a fresh machine
+
+Two commands set up and exercise a fresh machine. Both run from the repository's root.
+
+| Command     | What it does                                                                                   |
+|-------------|------------------------------------------------------------------------------------------------|
+| `make`      | Main job: writes every view (GDS, SPICE, LEF) of the primitive test cells on SKY130 into build/sky130. The OTA's views join it later. |
+| `make test` | Builds the views, runs pytest, runs `signoff run signoff/prims_sky130.toml` and prints signoff/pending. |
+
+`.ci/run` installs the system tools that are missing and the Python packages, then calls `make test`.
+It needs `signoff` on PATH and PDK_ROOT set to a folder holding sky130A.
+
+## 2. Tools
+
+The project needs the tools in the next table.
+
+| Tool              | Use                                                                                 |
+|-------------------|-------------------------------------------------------------------------------------|
+| signoff           | The project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. |
+| ngspice           | Benches, also in pytest                                                              |
+| Magic, netgen     | Extraction, Magic's DRC and LVS, run by signoff                                      |
+| KLayout           | The kit's DRC deck, run by signoff                                                   |
+| Python 3.11       | With klayout 0.30.12 and pytest 9.2.0 from PyPI                                      |
+| sky130A           | Under $PDK_ROOT                                                                      |
+
+Every package is served by its registry. numpy is not a dependency yet, because no module imports it
+before the gm/ID tables of the sizing module.
+
+## 3. Library
+
+A mirror is described once and written in three views.
+
+```python
+from pathlib import Path
+
+from ducat.emit import lef_text, subckt_text, write_gds
+from ducat.primitives import InterdigitatedMirror
+
+mirror = InterdigitatedMirror(kit="sky130", name="mirror_n", polarity="n",
+                              w=4.0, l=4.0, ratio=(2, 3, 9), diode=0, dummies=1)
+drawing = mirror.draw()
+write_gds(drawing, Path("mirror_n.gds"))
+Path("mirror_n.spice").write_text(subckt_text(drawing, "example"))
+Path("mirror_n.lef").write_text(lef_text(drawing))
+```
+
+Sizes are given in um and must lie on the kit's 5 nm grid. A size under the kit minimum, a size off
+the grid, an empty ratio or one with an entry under 1, a diode index outside the groups and an unknown
+kit raise ValueError naming the parameter and the bound, and nothing is drawn. No size is corrected.
+
+The test cells, their pins and their figures are given in the datasheet *Primitive test cells on
+SKY130*. The design-review table lists each finding of the reviews with the test or run that covers
+it.
+
+## 4. Run time
+
+The wall times below were measured on 2026-12-25 with each run held to two cores (`taskset -c 0,1`).
+
+| Run                                             | Wall time |
+|-------------------------------------------------|-----------|
+| `make views KIT=sky130`                         | 0.4 s     |
+| `signoff run signoff/prims_sky130.toml`         | 17 s      |
+| `python3 -m pytest -q tests`                    | 6 s       |
+| `.ci/run` on a clean clone, with an empty HOME  | 30 s      |
+
+CI must end within 60 minutes on two cores, and the plan holds it within 45.

@@ -1,4 +1,5 @@
 * mirror.sp : ratio error of the primitive test mirrors
+* ============================================================================
 *
 * 10 uA enters each reference.  In the first copy of each mirror every output
 * is held at its reference's voltage by a unity-gain VCVS, so the ratio is set

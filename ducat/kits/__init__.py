@@ -28,8 +28,6 @@ class MosRules:
     min_l: int
 
     # diffusion and poly
-    diff_space: int
-    poly_space: int
     poly_endcap: int
     poly_to_diff: int
 
@@ -37,30 +35,20 @@ class MosRules:
     contact: int
     contact_space: int
     contact_to_gate: int
-    contact_diff_enclosure: int
     contact_diff_end: int
-    contact_poly_enclosure: int
     contact_poly_end: int
-    poly_contact_to_diff: int
     poly_contact_implant: int
     contact_tap_end: int
 
     # local interconnect and first metals
-    li_width: int
-    li_space: int
     li_end: int
     mcon: int
     mcon_space: int
     m1_mcon_enclosure: int
     m1_mcon_end: int
-    m1_width: int
-    m1_space: int
     via: int
-    via_space: int
     via_enclosure: int
     via_end: int
-    m2_width: int
-    m2_space: int
 
     # implants, wells and the thick-oxide marker
     implant_enclosure: int

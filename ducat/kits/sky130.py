@@ -29,44 +29,33 @@ LABELS = {
     "met2": (5, 16),
 }
 
-# Values are the tighter of the KLayout deck and Magic's full rules for
-# diffusion inside the thick-oxide marker (mvndiff, mvpdiff, mvnsd, mvpsd).
+# Rules for diffusion inside the thick-oxide marker (Magic's mvndiff, mvpdiff,
+# mvnsd and mvpsd), in nm. poly_endcap, poly_to_diff and tap_to_diff are drawn
+# wider than their rules (130, 75 and 370 nm) to leave room for the straps.
 RULES = MosRules(
-    min_w=420,
-    min_l=500,
-    diff_space=300,
-    poly_space=210,
-    poly_endcap=200,
-    poly_to_diff=300,
-    contact=170,
-    contact_space=170,
-    contact_to_gate=55,
-    contact_diff_enclosure=55,
-    contact_diff_end=60,
-    contact_poly_enclosure=80,
-    contact_poly_end=80,
-    poly_contact_to_diff=380,
-    poly_contact_implant=100,
-    contact_tap_end=120,
-    li_width=170,
-    li_space=170,
-    li_end=80,
-    mcon=170,
-    mcon_space=190,
-    m1_mcon_enclosure=30,
-    m1_mcon_end=60,
-    m1_width=140,
-    m1_space=140,
-    via=150,
-    via_space=170,
-    via_enclosure=55,
-    via_end=85,
-    m2_width=140,
-    m2_space=140,
-    implant_enclosure=125,
-    well_enclosure=330,
-    marker_enclosure=330,
-    tap_to_diff=700,
+    min_w                = 420,    # nfet/pfet_g5v0d10v5 model range
+    min_l                = 500,    # poly.13
+    poly_endcap          = 200,    # poly.8
+    poly_to_diff         = 300,    # poly.4
+    contact              = 170,    # licon.1
+    contact_space        = 170,    # licon.2
+    contact_to_gate      = 55,     # licon.11
+    contact_diff_end     = 60,     # licon.5c
+    contact_poly_end     = 80,     # licon.8a
+    poly_contact_implant = 100,    # npc enclosure of licon
+    contact_tap_end      = 120,    # licon.7
+    li_end               = 80,     # li.5
+    mcon                 = 170,    # ct.1
+    mcon_space           = 190,    # ct.2
+    m1_mcon_enclosure    = 30,     # m1.4
+    m1_mcon_end          = 60,     # m1.5
+    via                  = 150,    # via.1a
+    via_enclosure        = 55,     # via.4a, m2.4
+    via_end              = 85,     # via.5a, m2.5
+    implant_enclosure    = 125,    # nsd.5a, psd.5a
+    well_enclosure       = 330,    # diff/tap.17, diff/tap.19
+    marker_enclosure     = 330,
+    tap_to_diff          = 700,    # diff/tap.15b
 )
 
 SKY130 = Kit(

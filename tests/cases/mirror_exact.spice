@@ -1,4 +1,5 @@
 * mirror_exact.spice : stand-in test mirrors at the exact unit ratio
+* ============================================================================
 
 * 2:3:9 in units of two fingers, one dummy at each end
 .subckt mirror_n D1 D2 G S B

@@ -1,4 +1,5 @@
 * mirror_n_d2_wide.spice : mirror_n with every D2 finger 45 nm too wide
+* ============================================================================
 
 * 2:3:9, D2 fingers at w = 4.045
 .subckt mirror_n D1 D2 G S B

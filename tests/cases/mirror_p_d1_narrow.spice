@@ -1,4 +1,5 @@
 * mirror_p_d1_narrow.spice : mirror_p with both D1 fingers 45 nm too narrow
+* ============================================================================
 
 * 2:3:9 in units of two fingers, one dummy at each end
 .subckt mirror_n D1 D2 G S B

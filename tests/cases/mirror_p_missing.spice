@@ -1,4 +1,5 @@
 * mirror_p_missing.spice : mirror_n alone, mirror_p left out
+* ============================================================================
 
 * 2:3:9 in units of two fingers, one dummy at each end
 .subckt mirror_n D1 D2 G S B

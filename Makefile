@@ -18,10 +18,10 @@ views:
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
+# The open items are printed whatever the verdict, and the verdict's status is kept.
 test: views
-	$(MAKE) pytest
-	$(MAKE) signoff
-	$(MAKE) pending
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -74,6 +74,6 @@ The wall times below were measured on 2026-12-25 with each run held to two cores
 | `make views KIT=sky130`                         | 0.4 s     |
 | `signoff run signoff/prims_sky130.toml`         | 17 s      |
 | `python3 -m pytest -q tests`                    | 6 s       |
-| `.ci/run` on a clean clone, with an empty HOME  | 25 s      |
+| `.ci/run` on a clean clone, with an empty HOME  | 35 s      |
 
 CI must end within 60 minutes on two cores, and the plan holds it within 45.

@@ -3,14 +3,12 @@
 # ============================================================================
 from __future__ import annotations
 
-from ducat.kits import get_kit
 from ducat.primitives import InterdigitatedMirror
 
 __all__ = ["test_cells"]
 
 
 def test_cells(kit: str) -> list[InterdigitatedMirror]:
-    get_kit(kit)
     return [
         # bias master, tail and sink of the OTA: 10, 15 and 45 uA
         InterdigitatedMirror(kit=kit, name="mirror_n", polarity="n", w=4.0, l=4.0,

@@ -10,8 +10,10 @@ import pytest
 from bench import ROOT, BenchFailure, figures, finish, header, printed, start, start_cases
 
 DECK = ROOT / "benches" / "prims" / "pair.sp"
+OFFSET_DECK = ROOT / "benches" / "prims" / "pair_offset.sp"
 
 FIGURES = ("vos_mv", "gm_us", "id_a_ua", "id_b_ua", "c_da_ff", "c_db_ff", "c_ratio")
+OFFSET_FIGURES = ("vos_mv", "id_a_ua", "id_b_ua")
 VOS_EXACT  = 0.01    # mV
 VOS_LIMIT  = 0.1     # mV, the project's offset limit
 VOS_CASE   = 0.2     # mV, VOS in the offset cases
@@ -45,6 +47,8 @@ def runs(tmp_path_factory: pytest.TempPathFactory) -> dict[str, subprocess.Compl
     # The runs are started together, because each spends a few seconds
     # loading the SKY130 models.
     started = start_cases(tmp_path_factory, "pair_*.spice", DECK)
+    offset = start_cases(tmp_path_factory, "pair_*.spice", OFFSET_DECK)
+    started.update({f"offset:{case}": run for case, run in offset.items()})
     started["side"] = start(tmp_path_factory.mktemp("side"), SIDE, [])
     return finish(started)
 
@@ -83,11 +87,30 @@ def test_offset_exceeds_limit(runs, case, sign):
     assert sign * found["vos_mv"] > VOS_LIMIT
 
 
-def test_missing_side_fails(runs):
-    run = runs["pair_side_missing"]
+@pytest.mark.parametrize("deck", ["", "offset:"])
+def test_missing_side_fails(runs, deck):
+    run = runs[f"{deck}pair_side_missing"]
     with pytest.raises(BenchFailure):
-        figures(run, FIGURES)
+        figures(run, OFFSET_FIGURES)
     assert "vos_mv" not in printed(run.stdout)
+    assert "did not balance" in run.stdout
+
+
+# ----------------------------------------------------------------------------
+# Offset deck of the mismatch samples
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("case", ["pair_exact", "pair_cap_da", "pair_offset_pos", "pair_offset_neg"])
+def test_offset_deck_matches_pair_deck(runs, case):
+    full = figures(runs[case], FIGURES)
+    alone = figures(runs[f"offset:{case}"], OFFSET_FIGURES)
+    for name in OFFSET_FIGURES:
+        assert alone[name] == pytest.approx(full[name], rel=1e-4, abs=1e-6), name
+
+
+@pytest.mark.parametrize("case, sign", [("pair_offset_pos", 1), ("pair_offset_neg", -1)])
+def test_offset_deck_sees_offset_past_limit(runs, case, sign):
+    found = figures(runs[f"offset:{case}"], OFFSET_FIGURES)
+    assert sign * found["vos_mv"] > VOS_LIMIT
 
 
 # ----------------------------------------------------------------------------

@@ -750,6 +750,13 @@ whose extraction was run again. The 40-sample figures on the schematics come fro
 ``--schematic`` runs of section 5 on cf25864, which drew the rows' 40 samples. The hand column is
 the one with all terms from section 5.3.
 
+Since 53c3fa2 the sigma rows run two one-op decks, ``benches/prims/mirror_ratio.sp`` (the first copy
+of each mirror) and ``benches/prims/pair_offset.sp`` (the balanced pair alone), in place of
+``mirror.sp`` and ``pair.sp``. The cells under test are the decks' first instances in both, so a seed
+draws the same mismatch. On kpex's netlists ``signoff run signoff/prims_sg13g2.toml`` gave the same
+mirror figures to seven digits on 93578db and on 53c3fa2, and a pair offset of 0.6937679 mV against
+0.693768 mV, a difference in the last printed digit. The spec check fell from 463 s to 91 s.
+
 ===============  ==========  ==========  ===========  ==============  ========
 Figure           40, kpex    40, Magic   200, Magic   40, schematic   Hand
 ===============  ==========  ==========  ===========  ==============  ========

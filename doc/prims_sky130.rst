@@ -289,6 +289,12 @@ The spread of the ratio error over mismatch at tt is listed in the next table. T
 come from the same run, and the 200-sample figures from ``signoff sim signoff/prims_sky130.toml mirror
 --corner tt --samples 200`` on the same day. The hand column is derived in section 6.
 
+Since 53c3fa2 the sigma rows run ``benches/prims/mirror_ratio.sp``, which holds only the first copy of
+each mirror, outputs at the reference voltage, and one operating point. The two mirrors are the deck's
+first instances, in the order of ``mirror.sp``, so a seed draws the same mismatch in both decks. The
+40-sample figures of ``signoff run signoff/prims_sky130.toml`` on 93578db and on 53c3fa2 agree to all
+seven printed digits.
+
 ==============  ==========  ===========  ======
 Output          40 samples  200 samples  Hand
 ==============  ==========  ===========  ======
@@ -322,6 +328,11 @@ are printed as a stretch row. The spread of the offset over mismatch at tt is li
 table. The 40-sample figure comes from the same run. The 200-sample figures come from ``signoff sim
 signoff/prims_sky130.toml pair --corner tt --samples 200`` on the extracted netlist, and with
 ``--schematic`` on the schematic, on the same day.
+
+Since 53c3fa2 the sigma row runs ``benches/prims/pair_offset.sp``, which holds the balanced pair alone
+with one operating point, and the 40-sample figure of ``signoff run`` is unchanged to seven digits
+(0.8389127 mV on 93578db and on 53c3fa2). The 200-sample figures were run on ``pair.sp`` and were not
+repeated.
 
 =======================  ==========  ===========
 Netlist                  Samples     Offset sigma

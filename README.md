@@ -146,8 +146,10 @@ row ducat:pex:kpex_rppd of signoff/pending holds the figures.
 
 ## 5. Run time
 
-The wall times below were measured on 2026-12-25 with each run held to two cores by `taskset`.
-The SG13G2 sign-off and the clean-clone CI run were measured at the same time on separate cores.
+The wall times below were measured on 2026-12-25 with each run held to two cores by `taskset`. The
+two sign-off runs and the clean-clone CI run are those of 53c3fa2, and the pytest time is taken from
+that CI run. The sign-off runs ran beside the same runs of 93578db on two other cores. The views,
+the rule script and klayout-pex were timed on 7bebd87 and have not changed since.
 
 | Run                                             | Wall time |
 |-------------------------------------------------|-----------|
@@ -157,11 +159,29 @@ The SG13G2 sign-off and the clean-clone CI run were measured at the same time on
 | klayout-pex venv, built once by `make pex`      | 17 s      |
 | `make pex KIT=sg13g2`, venv present             | 70 s      |
 | `signoff run signoff/prims_sky130.toml`         | 27 s      |
-| `signoff run signoff/prims_sg13g2.toml`         | 621 s     |
-| `python3 -m pytest -q tests`                    | 77 s      |
-| `.ci/run` on a clean clone, with an empty HOME  | 762 s     |
+| `signoff run signoff/prims_sg13g2.toml`         | 211 s     |
+| `python3 -m pytest -q tests`                    | 98 s      |
+| `.ci/run` on a clean clone, with an empty HOME  | 366 s     |
 
-Most of the SG13G2 sign-off is spent in its testbenches (500 s), which run on the klayout-pex
-netlists with many more wiring resistors than Magic's (1682 against 184 in pair_n), and in its
-faults (121 s), whose copies are extracted again.
-CI must end within 60 minutes on two cores, and the plan holds it within 45.
+The mismatch rows of both primitive configurations run one-op decks (`benches/prims/pair_offset.sp`
+and `benches/prims/mirror_ratio.sp`), so a sample no longer carries the ac analysis and the extra
+copies of `pair.sp` and `mirror.sp`. On 93578db the SG13G2 sign-off took 570 s, 463 s of it in its
+testbenches, and on 53c3fa2 it took 211 s, of which 91 s went to the testbenches and 119 s to the
+faults, whose copies are extracted again.
+
+CI must end within 60 minutes on two cores, and the plan holds it within 45. The configurations still
+to come are given the budgets in the next table, which the closing measurement of each step checks.
+
+| Part of `.ci/run`                                    | Now    | Plan   |
+|------------------------------------------------------|--------|--------|
+| install, views, klayout-pex, pytest, IHP rule script | 128 s  | 4 min  |
+| prims_sky130 and prims_sg13g2                        | 238 s  | 5 min  |
+| ota_sky130, on Magic's extraction                    | none   | 7 min  |
+| ota_sg13g2, on klayout-pex netlists                  | none   | 21 min |
+| pierce_sky130 and pierce_sg13g2, schematic level     | none   | 6 min  |
+| reserve                                              | none   | 2 min  |
+| whole run                                            | 366 s  | 45 min |
+
+The SG13G2 OTA takes the largest share, because a testbench on a klayout-pex netlist runs about
+fifteen times slower than on Magic's SKY130 netlist. Its 40 offset samples each run one operating
+point of one follower, as the primitives' mismatch rows do.

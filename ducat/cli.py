@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -30,6 +31,46 @@ def write_views(kit: str, out: Path) -> list[str]:
     return [drawing.name for drawing in drawings]
 
 
+def sizing_command(arguments: argparse.Namespace) -> str:
+    from ducat.sizing import first_cut, miller, report
+    from ducat.sizing.design import design_text, load_design
+
+    if arguments.command == "analyse":
+        design = load_design(arguments.design)
+        if design.kit is None:
+            if arguments.corner:
+                raise ValueError("a square-law file has no corners")
+            analyses = [miller.analyse(design)]
+            found, window = None, None
+        else:
+            corners = miller.locked_corners(design.kit)
+            if arguments.corner:
+                corners = [corner for corner in corners if corner.name == arguments.corner]
+                if not corners:
+                    raise ValueError(f"no locked corner {arguments.corner!r} on {design.kit}")
+            analyses = miller.analyse_corners(design, corners=corners)
+            found = miller.margins(analyses, miller.binding_limits(design.kit))
+            window = None if arguments.corner else miller.rz_window(design)
+        if arguments.json:
+            return report.analysis_json(analyses, found, window)
+        return report.analysis_text(analyses, found, window)
+
+    corners = {corner.name: corner for corner in miller.locked_corners(arguments.kit)}
+    if arguments.corner not in corners:
+        raise ValueError(f"no locked corner {arguments.corner!r} on {arguments.kit}")
+    devices = miller.TableDevices(arguments.kit, corners[arguments.corner])
+    cut = first_cut.size(first_cut.kit_targets(arguments.kit), devices)
+    if arguments.write:
+        header = (f"first cut of the OTA on {arguments.kit} at {arguments.corner}\n"
+                  f"written by python -m ducat size --kit {arguments.kit} --corner {arguments.corner}")
+        arguments.write.write_text(design_text(cut.design, header))
+    if arguments.json:
+        return json.dumps({"steps": cut.steps, "notes": list(cut.notes)}, indent=2) + "\n"
+    text = report.first_cut_text(cut)
+    analyses = miller.analyse_corners(cut.design, corners=[corners[arguments.corner]])
+    return text + "\n" + report.analysis_text(analyses)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ducat")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -52,7 +93,25 @@ def main(argv: list[str] | None = None) -> int:
     pex.add_argument("target", type=Path, help="edited netlist")
     caps = commands.add_parser("pex-caps", help="wiring capacitance by net pair and MOS areas by net")
     caps.add_argument("netlists", type=Path, nargs="+", help="extracted netlists, kpex's or Magic's")
+    analyse = commands.add_parser("analyse", help="Miller OTA equations of a design file")
+    analyse.add_argument("design", type=Path)
+    analyse.add_argument("--corner", help="one locked corner (a kit's file runs every corner by default)")
+    analyse.add_argument("--json", action="store_true")
+    size = commands.add_parser("size", help="first cut of the OTA from the locked targets")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--corner", default="tt")
+    size.add_argument("--json", action="store_true")
+    size.add_argument("--write", type=Path, help="write the first cut as a design file")
     arguments = parser.parse_args(argv)
+
+    if arguments.command in ("analyse", "size"):
+        try:
+            text = sizing_command(arguments)
+        except ValueError as error:
+            print(f"ducat: {error}", file=sys.stderr)
+            return 2
+        sys.stdout.write(text)
+        return 0
 
     if arguments.command == "pex-caps":
         try:

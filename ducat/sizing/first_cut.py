@@ -246,6 +246,18 @@ def size_kit(targets: Targets, devices: TableDevices) -> FirstCut:
     if not window.least_ohm <= segments * segment <= window.most_ohm:
         notes.append(f"no whole number of {segment:.0f} ohm segments lies in the Rz window "
                      f"{window.least_ohm:.0f} to {window.most_ohm:.0f} ohm")
+
+    # the first cut against the targets it was not sized for
+    result = analyse(design, devices)
+    steps.update(noise_nv=result.noise_100k_nv, idd=result.idd_ua * 1e-6, pm_deg=result.pm_deg,
+                 gain_db=result.gain_db)
+    if targets.noise_nv is not None and result.noise_100k_nv > targets.noise_nv:
+        notes.append(f"input noise {result.noise_100k_nv:.1f} nV/rtHz lies above the target "
+                     f"{targets.noise_nv:.1f}; widen the pair or raise its current")
+    if result.idd_ua * 1e-6 > targets.idd_max:
+        notes.append(f"supply current {result.idd_ua:.2f} uA lies above the budget {targets.idd_max * 1e6:.1f} uA")
+    if result.gain_db < targets.gain_db:
+        notes.append(f"gain {result.gain_db:.1f} dB lies under the target {targets.gain_db:.1f} dB")
     return FirstCut(steps, design, tuple(notes))
 
 

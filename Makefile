@@ -3,10 +3,11 @@
 # ============================================================================
 KIT     ?= sky130
 PYTHON  ?= python3
+JOBS    ?= 4
 BUILD   := build/$(KIT)
 CONFIGS := signoff/prims_sky130.toml signoff/prims_sg13g2.toml
 
-.PHONY: all views test pytest ihp-rules signoff pending
+.PHONY: all views test pytest ihp-rules signoff pending tables
 
 all: views
 
@@ -15,6 +16,14 @@ all: views
 # ----------------------------------------------------------------------------
 views:
 	$(PYTHON) -m ducat views --kit $(KIT) --out $(BUILD)
+
+# ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+# JOBS ngspice runs at a time, one thread each. Not part of make test; the
+# tables are committed under data/gmid/.
+tables:
+	$(PYTHON) -m ducat tables --kit $(KIT) --out data/gmid/$(KIT) --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -11,6 +11,7 @@ from ducat.cells import test_cells
 from ducat.checks import check_guard_ring, check_ihp_rules
 from ducat.emit import lef_text, subckt_text, write_gds
 from ducat.pex import PexError, fix_file, summarize_file
+from ducat.sizing.tables import make_tables
 
 __all__ = ["main", "write_views"]
 
@@ -52,7 +53,22 @@ def main(argv: list[str] | None = None) -> int:
     pex.add_argument("target", type=Path, help="edited netlist")
     caps = commands.add_parser("pex-caps", help="wiring capacitance by net pair and MOS areas by net")
     caps.add_argument("netlists", type=Path, nargs="+", help="extracted netlists, kpex's or Magic's")
+    tables = commands.add_parser("tables", help="gm/ID tables of the kit's MOS devices from ngspice")
+    tables.add_argument("--kit", required=True)
+    tables.add_argument("--out", type=Path, required=True, help="folder of the table files")
+    tables.add_argument("--jobs", type=int, required=True, help="ngspice runs at a time")
+    tables.add_argument("--build", type=Path, help="run folders (default build/tables/KIT)")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "tables":
+        build = arguments.build or Path("build") / "tables" / arguments.kit
+        try:
+            written = make_tables(arguments.kit, arguments.out, arguments.jobs, build)
+        except ValueError as error:
+            print(f"ducat: {error}", file=sys.stderr)
+            return 2
+        print(f"{len(written)} gm/ID tables in {arguments.out}")
+        return 0
 
     if arguments.command == "pex-caps":
         try:

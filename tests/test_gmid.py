@@ -287,6 +287,7 @@ def test_missing_table():
     ("nan_vn",       (":13:", "vn")),
     ("vgs_falls",    (":13:", "does not rise")),
     ("no_width",     ("header field width_um missing",)),
+    ("zero_width",   ("header field width_um = '0' is out of range",)),
     ("other_device", ("device",)),
 ])
 def test_garbled_table(corner, words):

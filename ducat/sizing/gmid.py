@@ -285,6 +285,8 @@ def parse_table(text: str, path: Path, kit: str, device: str, corner: str) -> Ta
             numbers[name] = float(header[name])
         except ValueError:
             raise TableGarbled(f"{path}: header field {name} = {header[name]!r} is not a number") from None
+        if not math.isfinite(numbers[name]) or (name != "temp_c" and numbers[name] <= 0):
+            raise TableGarbled(f"{path}: header field {name} = {header[name]!r} is out of range")
     if not rows:
         raise TableGarbled(f"{path}: no rows")
     for length, curve in rows.items():

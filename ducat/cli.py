@@ -54,7 +54,10 @@ def sizing_command(arguments: argparse.Namespace) -> str:
             window = None if arguments.corner else miller.rz_window(design)
         if arguments.json:
             return report.analysis_json(analyses, found, window)
-        return report.analysis_text(analyses, found, window)
+        text = report.analysis_text(analyses, found, window)
+        if arguments.faults:
+            text += "\n" + report.fault_text(miller.fault_analysis(design))
+        return text
 
     corners = {corner.name: corner for corner in miller.locked_corners(arguments.kit)}
     if arguments.corner not in corners:
@@ -103,6 +106,7 @@ def main(argv: list[str] | None = None) -> int:
     analyse.add_argument("design", type=Path)
     analyse.add_argument("--corner", help="one locked corner (a kit's file runs every corner by default)")
     analyse.add_argument("--json", action="store_true")
+    analyse.add_argument("--faults", action="store_true", help="also the planted design faults")
     size = commands.add_parser("size", help="first cut of the OTA from the locked targets")
     size.add_argument("--kit", required=True)
     size.add_argument("--corner", default="tt")

@@ -546,7 +546,8 @@ class FaultCrossing:
     fault: str
     corner: str
     row: str
-    factor: Optional[float]       # the largest factor at which the row fails, None if none in range
+    factor: Optional[float]       # the largest factor at which the row fails, None if none
+    lowest: float                 # the least factor that the analysis reached
 
 
 def fault_analysis(design: Design, folder: Optional[Path] = None,
@@ -578,6 +579,7 @@ def fault_analysis(design: Design, folder: Optional[Path] = None,
         figures.append(FaultFigure("cc_halved", worst, 0.5, *pick(at(halved))))
 
     # sink narrowed, in whole units where the mirror sets it
+    driver = lambda factor: design.with_size("driver", design.size("driver").scaled(factor))
     if design.mirror is not None:
         units = design.mirror.sink
         for count in range(units - 1, 0, -1):
@@ -586,17 +588,22 @@ def fault_analysis(design: Design, folder: Optional[Path] = None,
             except ValueError:
                 continue
             figures.append(FaultFigure("sink_narrowed", worst, count / units, *pick(result)))
-        narrowed = lambda factor: design.with_sink_units(max(1, round(design.mirror.sink * factor)))
+        narrowed = [figure for figure in figures if figure.fault == "sink_narrowed"]
+        for row, index, limit in (("phase_margin", 0, pm_limit), ("dc_gain", 1, gain_limit)):
+            failing = next((figure.factor for figure in narrowed
+                            if (figure.pm_deg, figure.gain_db)[index] < limit), None)
+            crossings.append(FaultCrossing("sink_narrowed", worst, row, failing, narrowed[-1].factor))
     else:
-        narrowed = lambda factor: replace(design, isink=design.isink * factor,
-                                          sizes={**design.sizes, "sink": design.size("sink").scaled(factor)})
-    driver = lambda factor: design.with_size("driver", design.size("driver").scaled(factor))
+        sink = lambda factor: replace(design, isink=design.isink * factor,
+                                      sizes={**design.sizes, "sink": design.size("sink").scaled(factor)})
+        for row, figure, limit in (("phase_margin", "pm_deg", pm_limit), ("dc_gain", "gain_db", gain_limit)):
+            crossings.append(FaultCrossing("sink_narrowed", worst, row, *crossing(sink, at, figure, limit)))
+
+    # driver narrowed
     for factor in (0.75, 0.5, 0.25):
         figures.append(FaultFigure("driver_narrowed", worst, factor, *pick(at(driver(factor)))))
-
-    for name, change in (("sink_narrowed", narrowed), ("driver_narrowed", driver)):
-        for row, figure, limit in (("phase_margin", "pm_deg", pm_limit), ("dc_gain", "gain_db", gain_limit)):
-            crossings.append(FaultCrossing(name, worst, row, crossing(change, at, figure, limit)))
+    for row, figure, limit in (("phase_margin", "pm_deg", pm_limit), ("dc_gain", "gain_db", gain_limit)):
+        crossings.append(FaultCrossing("driver_narrowed", worst, row, *crossing(driver, at, figure, limit)))
     return {"corner": worst, "figures": figures, "crossings": crossings}
 
 
@@ -604,14 +611,17 @@ def pick(analysis: Analysis) -> tuple[float, float, float]:
     return analysis.pm_deg, analysis.gain_db, analysis.sr_fall_vus
 
 
-def crossing(change, at, figure: str, limit: float) -> Optional[float]:
-    """Largest factor in steps of 1 % below which the figure stays under its limit."""
+def crossing(change, at, figure: str, limit: float) -> tuple[Optional[float], float]:
+    """Largest factor, in steps of 1 %, at which the figure falls under its
+    limit, and the least factor that the tables reach."""
+    lowest = 1.0
     for step in range(99, 0, -1):
         factor = step / 100
         try:
             value = getattr(at(change(factor)), figure)
         except ValueError:
-            return factor
+            break
+        lowest = factor
         if value < limit:
-            return factor
-    return None
+            return factor, lowest
+    return None, lowest

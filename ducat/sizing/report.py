@@ -83,3 +83,16 @@ def first_cut_text(cut: FirstCut) -> str:
     lines = [f"  {name:<14} {value:.5g}" for name, value in cut.steps.items()]
     lines += [f"  note: {note}" for note in cut.notes]
     return "first cut:\n" + "\n".join(lines) + "\n"
+
+
+def fault_text(result: dict) -> str:
+    lines = [f"planted design faults at {result['corner']}, the least-margin corner of the phase margin:",
+             f"  {'fault':<16} {'factor':>7} {'PM deg':>7} {'gain dB':>8} {'SR- V/us':>9}"]
+    for figure in result["figures"]:
+        lines.append(f"  {figure.fault:<16} {figure.factor:>7.3f} {figure.pm_deg:>7.2f} {figure.gain_db:>8.2f} "
+                     f"{figure.sr_fall_vus:>9.3f}")
+    lines.append("crossings (largest factor at which the row fails):")
+    for item in result["crossings"]:
+        found = "none" if item.factor is None else f"{item.factor:.3f}"
+        lines.append(f"  {item.fault:<16} {item.row:<13} {found:>6}  (analysed down to {item.lowest:.3f})")
+    return "\n".join(lines) + "\n"

@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -18,6 +17,7 @@ from ducat.emit import subckt_text
 from ducat.geometry import Element
 from ducat.kits import get_kit
 from ducat.primitives import PolyResistor
+from ducat.sizing.passives import PassiveCorner, poly_resistance, rppd_parameters
 
 KIT = get_kit("sky130")
 BASE = dict(kit="sky130", name="r", width=0.69, length=2.0, segments=2, dummies=1)
@@ -171,41 +171,9 @@ def test_spacing_of_strips_and_tap(drawn):
 DECK = ROOT / "benches" / "prims" / "res.sp"
 CELLS = {"rz": "r_rz_ohm", "r_series": "r_series_ohm"}
 
-# res_xhigh_po in models_resistors.spice
-LENGTH_OFFSET = 0.0592
-WIDTH_OFFSET = 0.056
-CROWDING = 0.0672
-HEAD_RESISTANCE = 188.2
-HEAD_WIDTH = 1.41
-BODY_TC2 = 2.7e-6
-HEAD_TC1 = -4.3e-4
-HEAD_TC2 = -1.3e-5
-TNOM = 25
-
-
-def kit_parameter(file: str, name: str) -> float:
-    """Typical value of a .param line, the number before its corner term."""
-    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    text = (folder / file).read_text()
-    found = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor", text, re.MULTILINE)
-    if not found:
-        raise ValueError(f"no typical value of {name} in {file}")
-    return float(found.group(1))
-
-
 def model_resistance(cell: PolyResistor, temp: float) -> float:
     """A to B of the model's segments at temp, without wiring."""
-    sheet = kit_parameter("parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs")
-    head_scale = kit_parameter("parameters_res_nom.spice", "sw_poly_head_res")
-    polycd = kit_parameter("parameters_fet_tt.spice", "sw_polycd")
-    width = cell.width - WIDTH_OFFSET + 2 * polycd - CROWDING * max(0.69 - cell.width, 0)
-    body = sheet * (cell.length - LENGTH_OFFSET) / width
-    head = HEAD_RESISTANCE / (width + HEAD_WIDTH) * head_scale
-    step = temp - TNOM
-    body_tc1 = -1.47e-3 - 5e-7 * sheet
-    body *= 1 + body_tc1 * step + BODY_TC2 * step ** 2
-    head *= 1 + HEAD_TC1 * step + HEAD_TC2 * step ** 2
-    return cell.segments * (body + 2 * head)
+    return poly_resistance("sky130", cell.width, cell.length, cell.segments, PassiveCorner(temp=temp))
 
 
 def cell_named(name: str) -> PolyResistor:
@@ -412,60 +380,11 @@ def test_rppd_spacing_of_strips_metal_and_tap(rppd_drawn):
 # Resistance in ngspice against the model's formula
 # ----------------------------------------------------------------------------
 IHP_SPICE = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-IHP_VERILOG_A = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "verilog-a"
-
-
-def model_block(text: str, start: str, end: str) -> str:
-    found = re.search(rf"^{re.escape(start)}\b(.*?)^{re.escape(end)}\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise ValueError(f"no {start} ... {end} block")
-    return found.group(1)
-
-
-def number(text: str, pattern: str) -> float:
-    found = re.search(pattern, text, re.MULTILINE)
-    if not found:
-        raise ValueError(f"no match for {pattern}")
-    return float(found.group(1))
-
-
-def rppd_parameters() -> dict[str, float]:
-    """Typical parameters of rppd as its model files set them, widths in um."""
-    library = (IHP_SPICE / "models" / "resistors_mod.lib").read_text()
-    device = model_block(library, ".subckt rppd", ".ends rppd")
-    card = device[device.lower().index(".model res_rppd"):]
-    corner = model_block((IHP_SPICE / "models" / "cornerRES.lib").read_text(), ".LIB res_typ", ".ENDL res_typ")
-    model = (IHP_VERILOG_A / "r3_cmc" / "r3_cmc.va").read_text()
-
-    # the forms that the formula below follows
-    compact = re.sub(r"\s+", "", device)
-    for form in ("postsim=0", "leff=(b+1)*l+", "rz=rzspec/w-(postsim>0)*rqrc/w", "res_rppdL=leffW=weff",
-                 "c1=1c2=1", "rc=rz"):
-        if form not in compact:
-            raise ValueError(f"rppd no longer reads {form}")
-    if re.search(r"^\+\s*tnom\s*=", card, re.MULTILINE):
-        raise ValueError("res_rppd sets its own tnom")
-    return {
-        "rsh":      number(corner, r"\.param\s+rsh_rppd\s*=\s*([-+0-9.eE]+)"),
-        "dw":       number(device, r"^\+weff\s*=\s*w\s*\+\s*([-+0-9.eE]+)") * 1e6,
-        "xw":       number(card, r"^\+xw\s*=\s*([-+0-9.eE]+)"),
-        "rzspec":   number(device, r"^\+rzspec\s*=\s*([-+0-9.eE]+)") * 1e6,
-        "tc1":      number(card, r"^\+tc1\s*=\s*([-+0-9.eE]+)"),
-        "tc2":      number(card, r"^\+tc2\s*=\s*([-+0-9.eE]+)"),
-        "tc1rc":    number(card, r"^\+tc1rc\s*=\s*([-+0-9.eE]+)"),
-        "tnom":     number(model, r"MPRcc\(\s*tnom\s*,\s*([-+0-9.eE]+)"),
-    }
 
 
 def rppd_resistance(cell: PolyResistor, temp: float) -> float:
     """A to B of the model's segments at temp, without wiring."""
-    kit = rppd_parameters()
-    step = temp - kit["tnom"]
-    body = kit["rsh"] * cell.length / (cell.width + kit["dw"] + kit["xw"])
-    contacts = 2 * kit["rzspec"] / cell.width
-    body *= 1 + kit["tc1"] * step + kit["tc2"] * step ** 2
-    contacts *= 1 + kit["tc1rc"] * step
-    return cell.segments * (body + contacts)
+    return poly_resistance("sg13g2", cell.width, cell.length, cell.segments, PassiveCorner(temp=temp))
 
 
 def rppd_cell(name: str) -> PolyResistor:
@@ -473,7 +392,7 @@ def rppd_cell(name: str) -> PolyResistor:
 
 
 def test_rppd_parameters_are_read():
-    assert rppd_parameters() == pytest.approx({"rsh": 260.0, "dw": 0.006, "xw": 0.006, "rzspec": 35.0,
+    assert rppd_parameters("typical") == pytest.approx({"rsh": 260.0, "dw": 0.006, "xw": 0.006, "rzspec": 35.0,
                                                "tc1": 170e-6, "tc2": 0.4e-6, "tc1rc": -950e-6, "tnom": 27.0})
 
 

@@ -171,6 +171,7 @@ def test_spacing_of_strips_and_tap(drawn):
 DECK = ROOT / "benches" / "prims" / "res.sp"
 CELLS = {"rz": "r_rz_ohm", "r_series": "r_series_ohm"}
 
+
 def model_resistance(cell: PolyResistor, temp: float) -> float:
     """A to B of the model's segments at temp, without wiring."""
     return poly_resistance("sky130", cell.width, cell.length, cell.segments, PassiveCorner(temp=temp))

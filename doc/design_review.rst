@@ -13,8 +13,9 @@ run that covers it.
 ------------------------------------
 
 The findings R1 to R12 of *Design review of the architecture*, section 2, are listed in the next
-table. The project has completed step 4 of the order of work (*ducat-cells architecture*, section
-11), so R4, R5 and R12 are covered. Every other row names the step that will add its test or run.
+table. The project has completed step 5 of the order of work (*ducat-cells architecture*, section
+11), so R4, R5 and R12 are covered, and R1, R6, R9 and R10 are covered in part by the sizing module.
+Every other row names the step that will add its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +35,10 @@ table. The project has completed step 4 of the order of work (*ducat-cells archi
      - The current is split 15/45 uA (60 uA in total, Cc about 11 pF), which gave 1.21 V/us falling
        at tt and 1.11 V/us at ss_hot in the review's runs. ``analyse`` uses
        SR- = min(Itail/Cc, (I7 - Itail)/CL').
-     - Not yet covered. Step 5: SR- in ``analyse``. Step 6: slew testbench
-       (benches/ota/slew.sp), row slew_fall.
+     - In part. ``analyse`` gives SR- = min(Itail/Cc, (I7 - Itail)/CL'), and tests/test_miller.py
+       (test_slew_takes_the_sink_share) checks both branches. Both design points hold 1.15 V/us
+       or more at every locked corner (``python -m ducat analyse designs/ota_<kit>.toml``).
+       Step 6: slew testbench (benches/ota/slew.sp), row slew_fall.
    * - R2
      - A follower step from 2.5 V down to 0.5 V takes the tail node to 0 V, the pair turns off and
        OUT latches near 18 mV. The 10% point is then crossed while the output falls freely, and the
@@ -88,8 +91,12 @@ table. The project has completed step 4 of the order of work (*ducat-cells archi
        narrows the sink (about 50 deg) or the driver by the factor that the analysis shows crossing
        the limit. A fault that the chosen design passes stays in as a listed miss, and the design
        is not weakened.
-     - Not yet covered. Step 5: fault evaluation in ``analyse``. Steps 7 and 8: faults cc_halved
-       and sink_narrowed in the OTA configurations of each kit.
+     - In part. ``python -m ducat analyse designs/ota_<kit>.toml --faults`` evaluates Cc halved,
+       the sink narrowed unit by unit and the driver narrowed at the least-margin corner. At the
+       design points Cc halved gives 56.0 deg (SKY130, ff_hot) and 56.9 deg (SG13G2, fs_hot), and
+       the sink fails the margin at 14 of 22 units (SKY130) and 13 of 22 (SG13G2). The driver must
+       fall to 0.21 and 0.32 of its width. tests/test_miller.py covers the crossing counts.
+       Steps 7 and 8: faults cc_halved and sink_narrowed in the OTA configurations of each kit.
    * - R7
      - At fs (fast pair, slow driver) with low passives the model gave 63.3 deg, against 65.2 deg at
        fs with typical passives and 68.6 deg at ff with low. The first lock paired low passives
@@ -117,7 +124,9 @@ table. The project has completed step 4 of the order of work (*ducat-cells archi
      - high
      - Both terms are budgeted. A 100/2 pair gave gm1 = 143 uS and 23.2 nV/rtHz. The gm/ID tables
        hold the noise density at 100 kHz for each device.
-     - Not yet covered. Step 5: noise density in the gm/ID tables and input noise in ``analyse``.
+     - In part. The gm/ID tables (data/gmid/) hold the gate-referred density at 100 kHz, and
+       ``analyse`` adds the pair and the load-mirror term (gm3/gm1)^2. The design points give at
+       most 28.4 nV/rtHz (SKY130, fs_hot) and 22.0 nV/rtHz (SG13G2, ss_hot).
        Step 6: noise testbench (benches/ota/noise.sp), row noise_100k.
    * - R10
      - With a 100/2 pair, Cc = 12 pF, a 400/1 driver and no Rz, the driver reaches gm6 of only
@@ -127,8 +136,10 @@ table. The project has completed step 4 of the order of work (*ducat-cells archi
      - Rz is part of the design. With 4 kOhm the margin was 73 to 75 deg and gbw_hand_ratio 0.93,
        while 8 kOhm raised the UGF to 3.75 MHz and the ratio to 1.52, over the locked 1.333. The
        sizing module gives the Rz window for each kit.
-     - Not yet covered. Step 5: Rz window in the sizing module. Step 6: ac testbench
-       (benches/ota/ac.sp), rows phase_margin and gbw_hand_ratio.
+     - In part. ``rz_window`` gives 963 to 8557 ohm on SKY130 and 1643 to 8234 ohm on SG13G2
+       (typical values, each corner's Rz following the kit's terms), and both design points use
+       one 4.0 kOhm segment. tests/test_miller.py checks Rz 2 % inside and outside each end.
+       Step 6: ac testbench (benches/ota/ac.sp), rows phase_margin and gbw_hand_ratio.
    * - R11
      - Two kits with 8 testbenches at 11 corners and 40 mismatch samples make 256 runs at about 5 s
        of SKY130 model loading each, before fault re-runs, re-extraction and 22 start-up transients
@@ -258,3 +269,71 @@ R16 concern the SKY130 primitives and R17 the second kit.
        signoff/pending, ducat:pex:kpex_rppd. The command refuses the klayout-pex netlists of rz and
        r_series, so those two cells are signed off on Magic's extraction, and the row names the
        stand-in check.
+
+4. Third round: sizing, the OTA schematic and the OTA layout on SKY130
+---------------------------------------------------------------------
+
+The findings of *Design review of the architecture*, section 4, are listed in the next table. R20 and
+R22 are covered by the sizing step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R18
+     - In a scratch OTA, Cc halved still gave 61.2 deg or more at every corner tried, so cc_halved
+       escapes. The layout order then allowed only later-step and 'tool:' rows open at its close,
+       which only a weakened design or a false 'tool:' row could satisfy.
+     - high
+     - The layout step may close with escaped faults, each listed with its figure, and with rows
+       out of reach after three recorded attempts. Among designs with the full margin the sizing
+       step prefers one whose faults are caught.
+     - In part. The design points were chosen among those with 10 % margin on every binding row
+       for a Cc-halved margin under 60 deg (doc/sizing.rst, section 6). Step 7: the OTA faults.
+   * - R19
+     - The SG13G2 primitives' testbenches ran about 20 times slower on klayout-pex netlists than on
+       SKY130's, so ota_sg13g2 projected to about 60 minutes and CI to about 77 minutes.
+     - high
+     - The schematic step times the SG13G2 testbenches and sets a budget for every configuration,
+       the dc deck takes fine steps only near the transition, and the primitives' mismatch samples
+       run one-op decks.
+     - In part. The mismatch rows of both primitive configurations run
+       ``benches/prims/pair_offset.sp`` and ``benches/prims/mirror_ratio.sp`` (issue 12), which
+       took the SG13G2 sign-off from 570 s to 211 s and the clean-clone CI run to 366 s. The README
+       plans the 45 minutes among the configurations still to come. Steps 6 and 8: budgets of the
+       OTA configurations.
+   * - R20
+     - The kit's res_xhigh_po body coefficient takes Rz from 4.0 to about 3.0 kOhm at 125 C, but
+       ngspice drops it, so at ff_hot the scratch OTA gave 79.5 deg at 4.0 kOhm against 74.5 deg at
+       3.03 kOhm and the sign-off overstates the margin by about 5 deg.
+     - high
+     - ``analyse`` takes Rz at each corner's temperature and resistor corner with the model's own
+       terms, and the Rz window is sized with them. The ac testbench runs once outside CI with Rz at
+       its modelled hot and cold values.
+     - ``ducat.sizing.passives.poly_resistance``, used by ``analyse`` at every corner:
+       tests/test_miller.py checks Rz at every locked corner and the fall to 0.785 of the 27 C
+       value at 125 C. The SKY130 design point keeps 70.4 deg at ff_hot with Rz at 2731 ohm
+       (doc/sizing.rst, section 5). Step 6: the ac run outside CI.
+   * - R21
+     - Open loop at Vdm = 0, IDD stays at 59.86 uA to 60.08 uA from 1.65 V to 3.0 V, so the
+       supply-current method gives no upper edge, and a failed measure would void the dc run and
+       the binding supply-current figure.
+     - medium
+     - The current method gives the lower edge only, read where OUT is at mid-supply. The upper
+       edge comes from the gain, and a measure that can fail is in may_fail or out of the idd deck.
+     - Not yet covered. Step 6: dc testbench (benches/ota/dc.sp).
+   * - R22
+     - A kit's design file in the [currents] form kept I7 at 45 uA when the sink was narrowed in the
+       fault analysis, so gm6 and the margin did not move, while the drawn array would carry
+       22.5 uA.
+     - high
+     - A kit's file gives the currents only as mirror unit counts from the reference, and
+       ``analyse`` derives Itail and I7 from them. [currents] is refused outside the square-law
+       form.
+     - tests/test_miller.py: a kit's file with [currents] or with tail or sink in [devices] is
+       refused, and 11 of 22 sink units halve I7 and cut gm6 by more than 30 % on both kits.

@@ -2,7 +2,7 @@
 #
 # The first cut of ducat.sizing.first_cut.size for CL 10 pF, GB 5 MHz,
 # SR 10 V/us, 2.5 V, L 0.5 um, 60 deg, ICMR 1.25 V to 2.0 V, K'n 110 uA/V^2,
-# K'p 50 uA/V^2, VT 0.7 V, rounded.  W6/W4 = 2 I7/I5 = 16, so VSG6 = VSG3
+# K'p 50 uA/V^2, VT 0.7 V with no spread, rounded.  W6/W4 = 2 I7/I5 = 16, so VSG6 = VSG3
 # and the systematic offset is zero.  Lambda is 0.02 1/V so that the level-1
 # gds, lambda ID / (1 + lambda VDS), stays within 3 % of lambda ID.  VCM lies
 # 0.25 V above the ICMR floor to keep M5 saturated.

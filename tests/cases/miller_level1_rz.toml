@@ -4,7 +4,7 @@
 # puts the zero near -245 MHz.  That design is the first cut of
 # ducat.sizing.first_cut.size for CL 10 pF, GB 5 MHz, SR 10 V/us, 2.5 V,
 # L 0.5 um, 60 deg, ICMR 1.25 V to 2.0 V, K'n 110 uA/V^2, K'p 50 uA/V^2,
-# VT 0.7 V, rounded, with VSG6 = VSG3.
+# VT 0.7 V with no spread, rounded, with VSG6 = VSG3.
 
 [square_law]
 kn       = 110e-6

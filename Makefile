@@ -3,7 +3,7 @@
 # ============================================================================
 KIT     ?= sky130
 PYTHON  ?= python3
-JOBS    ?= 4
+JOBS    ?= 2
 BUILD   := build/$(KIT)
 CONFIGS := signoff/prims_sky130.toml signoff/prims_sg13g2.toml
 

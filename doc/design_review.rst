@@ -271,7 +271,7 @@ R16 concern the SKY130 primitives and R17 the second kit.
        stand-in check.
 
 4. Third round: sizing, the OTA schematic and the OTA layout on SKY130
----------------------------------------------------------------------
+----------------------------------------------------------------------
 
 The findings of *Design review of the architecture*, section 4, are listed in the next table. R20 and
 R22 are covered by the sizing step.

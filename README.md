@@ -17,7 +17,9 @@ segments. The guard ring comes with the project's own guard-ring check, and ever
 SG13G2 layout is measured by the project's own IHP rule script. The test cells are clean in each
 kit's KLayout DRC (and Magic's full rules on SKY130), match their schematics in LVS, and are
 simulated after extraction at three corners, on Magic's extraction on SKY130 and on klayout-pex's
-on SG13G2. Everything else of the specification is listed in
+on SG13G2. The sizing module holds gm/ID tables of the four MOS devices at every locked corner and
+the Miller OTA's design equations, and gives the OTA's design point on each kit
+(designs/ota_sky130.toml, designs/ota_sg13g2.toml). Everything else of the specification is listed in
 signoff/pending.
 
 ## 1. Set-up on a fresh machine
@@ -48,8 +50,8 @@ The project needs the tools in the next table.
 | ihp-sg13g2        | Under $PDK_ROOT. Its ngspice models and KLayout deck are used; its PCells are not.  |
 | klayout-pex       | 0.11.1 from PyPI, in a venv under build/ that `make pex KIT=sg13g2` makes             |
 
-Every package is served by its registry. numpy is not a dependency yet, because no module imports it
-before the gm/ID tables of the sizing module.
+Every package is served by its registry. The sizing module is plain Python, so numpy is not a
+dependency.
 
 ## 3. Library
 
@@ -128,7 +130,26 @@ The test cells, their pins and their figures are given in the datasheets *Primit
 SKY130* and *Primitive test cells on SG13G2*. The design-review table lists each finding of the
 reviews with the test or run that covers it.
 
-## 4. Extraction on SG13G2
+## 4. Hand sizing
+
+The sizing module implements the design equations of *Lab 5. Two-stage Miller OTA* on two device
+descriptions: the kit's gm/ID tables at a locked corner, and a square law for the textbook steps of
+*Design of a two-stage CMOS operational amplifier*. A design is one TOML file. The datasheet *Hand
+sizing of the Miller OTA* gives the equations, the tables and each kit's design point at every
+corner.
+
+| Command                                            | What it does                                                  |
+|----------------------------------------------------|---------------------------------------------------------------|
+| `make tables KIT=sky130\|sg13g2 [JOBS=N]`          | gm/ID tables into data/gmid/KIT (not part of `make test`)      |
+| `python -m ducat analyse FILE`                     | every locked corner, least margin of each binding row, Rz window |
+| `python -m ducat analyse FILE --corner C --json`   | one corner, as JSON                                            |
+| `python -m ducat analyse FILE --faults`            | Cc halved, sink and driver narrowed at the least-margin corner |
+| `python -m ducat size --kit KIT --write FILE`      | first cut from the locked targets, written as a design file    |
+
+`make tables` took 207 s for SKY130 and 9 s for SG13G2 with `taskset -c 0,1` and JOBS=2, most of
+the SKY130 time in loading the models for each of its 104 runs.
+
+## 5. Extraction on SG13G2
 
 On SG13G2 the sign-off simulates klayout-pex's netlists. `make pex KIT=sg13g2` makes a venv for
 klayout-pex 0.11.1 under build/ from the first Python of 3.12 or later with venv that it finds in
@@ -144,7 +165,7 @@ refuses their kpex netlists. Most of Magic's wiring capacitance on them lies on 
 regions, nodes that no device touches, so kpex's netlist falls under half of Magic's figure. The
 row ducat:pex:kpex_rppd of signoff/pending holds the figures.
 
-## 5. Run time
+## 6. Run time
 
 The wall times below were measured on 2026-12-25 with each run held to two cores by `taskset`. The
 two sign-off runs and the clean-clone CI run are those of 53c3fa2, and the pytest time is taken from

@@ -253,6 +253,7 @@ def test_ac_figure_file(runs, folders):
     run = runs["ac.sp", "nominal"]
     written = printed((folders["ac.sp", "nominal"] / "ac_figures.txt").read_text())
     assert set(written) == set(AC_FIGURES)
+    assert set(printed(run.stdout)) == set(AC_FIGURES)
     assert {name: float(texts[0]) for name, texts in written.items()} == figures(run, AC_FIGURES)
 
 

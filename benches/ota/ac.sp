@@ -98,14 +98,16 @@ let loop_mag   = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 
 * crossings
+* The measures write to /dev/null, so that only the figures below are printed
+* under a name.
 let lc_gain  = 0
 let lc_ugf   = 0
 let lc_phase = 0
 let pr_ugf   = 0
 let pr_phase = 0
-meas ac lc_gain find gain_mag at=1
-meas ac lc_ugf when gain_mag=0 fall=1
-meas ac pr_ugf when loop_mag=0 fall=1
+meas ac lc_gain find gain_mag at=1 > /dev/null
+meas ac lc_ugf when gain_mag=0 fall=1 > /dev/null
+meas ac pr_ugf when loop_mag=0 fall=1 > /dev/null
 
 if lc_gain <= 0
   echo "Error: open-loop gain at 1 Hz is not above 0 dB"
@@ -120,8 +122,8 @@ if pr_ugf <= 0
   quit 1
 end
 
-meas ac lc_phase find gain_phase at=lc_ugf
-meas ac pr_phase find loop_phase at=pr_ugf
+meas ac lc_phase find gain_phase at=lc_ugf > /dev/null
+meas ac pr_phase find loop_phase at=pr_ugf > /dev/null
 
 let gain_db      = lc_gain
 let ugf_hz       = lc_ugf

@@ -7,6 +7,7 @@ import cmath
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -182,17 +183,24 @@ REJECTION_CASES = {
     "low_p":  {"sa_cmrr": 1e4, "sa_psrrp": 1e3, "sa_psrrn": 3e4},
     "high_p": {"sa_cmrr": 1e5, "sa_psrrp": 3e4, "sa_psrrn": 1e3},
 }
-OFFSET_CASES = {
+
+# gm1 that puts the open-loop gain at 10 Hz on the decks' 40 dB floor
+GM1_FLOOR = NOMINAL["sa_gm1"] * 100 / abs(open_loop(NOMINAL, SPOT))
+
+CHECK_CASES = {
     "offset_inside": {**REJECTION_CASES["low_p"], "sa_vos": 0.095},
     "offset_past":   {**REJECTION_CASES["low_p"], "sa_vos": 0.105},
     "railed":        {**REJECTION_CASES["low_p"], "sa_vos": 3.0},
+    "gain_inside":   {**REJECTION_CASES["low_p"], "sa_gm1": 1.02 * GM1_FLOOR},
+    "gain_past":     {**REJECTION_CASES["low_p"], "sa_gm1": 0.98 * GM1_FLOOR},
+    "below_unity":   {**REJECTION_CASES["low_p"], "sa_gm1": 0.5e-9},
 }
 
 
 @pytest.fixture(scope="module")
 def folders(tmp_path_factory: pytest.TempPathFactory) -> dict[tuple[str, str], Path]:
     keys = [("ac.sp", case) for case in [*AC_CASES, *AC_LOADS]]
-    keys += [(deck, case) for deck in ("cmrr.sp", "psrr.sp") for case in [*REJECTION_CASES, *OFFSET_CASES]]
+    keys += [(deck, case) for deck in ("cmrr.sp", "psrr.sp") for case in [*REJECTION_CASES, *CHECK_CASES]]
     return {(deck, case): tmp_path_factory.mktemp(f"{Path(deck).stem}_{case}") for deck, case in keys}
 
 
@@ -200,7 +208,7 @@ def folders(tmp_path_factory: pytest.TempPathFactory) -> dict[tuple[str, str], P
 def runs(folders: dict[tuple[str, str], Path]) -> dict[tuple[str, str], subprocess.CompletedProcess]:
     started = {}
     for (deck, case), folder in folders.items():
-        changes = AC_CASES.get(case, {}) if deck == "ac.sp" else {**REJECTION_CASES, **OFFSET_CASES}[case]
+        changes = AC_CASES.get(case, {}) if deck == "ac.sp" else {**REJECTION_CASES, **CHECK_CASES}[case]
         started[deck, case] = launch(folder, deck, changes, AC_LOADS.get(case) if deck == "ac.sp" else None)
     return finish(started)
 
@@ -299,10 +307,11 @@ def test_psrr_sides_apart():
     assert hand_psrr(low, low["sa_psrrn"]) - hand_psrr(high, high["sa_psrrn"]) > 20
 
 
+@pytest.mark.parametrize("case", ["offset_inside", "gain_inside"])
 @pytest.mark.parametrize("deck, names", [("cmrr.sp", CMRR_FIGURES), ("psrr.sp", PSRR_FIGURES)])
-def test_rejection_offset_inside(runs, deck, names):
-    parameters = {**NOMINAL, **OFFSET_CASES["offset_inside"]}
-    found = figures(runs[deck, "offset_inside"], names)
+def test_rejection_inside_checks(runs, deck, names, case):
+    parameters = {**NOMINAL, **CHECK_CASES[case]}
+    found = figures(runs[deck, case], names)
     if deck == "cmrr.sp":
         assert found["cmrr_db"] == pytest.approx(hand_cmrr(parameters), abs=REJECTION_DB)
     else:
@@ -310,12 +319,17 @@ def test_rejection_offset_inside(runs, deck, names):
         assert found["psrr_n_db"] == pytest.approx(hand_psrr(parameters, parameters["sa_psrrn"]), abs=REJECTION_DB)
 
 
-@pytest.mark.parametrize("case, offset", [("offset_past", "0.10"), ("railed", "2.30")])
+@pytest.mark.parametrize("case, message", [
+    ("offset_past", r" is 0\.10\d* V off its input at DC"),
+    ("railed",      r" is 2\.30\d* V off its input at DC"),
+    ("gain_past",   r"open-loop gain at 10 Hz is 39\.8\d* dB, below 40 dB"),
+    ("below_unity", r"open-loop gain at 10 Hz is -\d+\.\d+ dB, below 40 dB"),
+])
 @pytest.mark.parametrize("deck, names", [("cmrr.sp", CMRR_FIGURES), ("psrr.sp", PSRR_FIGURES)])
-def test_rejection_fails(runs, deck, names, case, offset):
+def test_rejection_fails(runs, deck, names, case, message):
     run = runs[deck, case]
     assert run.returncode != 0
-    assert f" is {offset}" in run.stdout and "V off its input at DC" in run.stdout
+    assert re.search(r"^Error: .*" + message, run.stdout, re.MULTILINE), run.stdout
     with pytest.raises(BenchFailure):
         figures(run, names)
     assert not set(names) & set(printed(run.stdout))

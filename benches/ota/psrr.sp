@@ -7,7 +7,9 @@
 * source in VDD (equation 20), psrr_n_db the same with the source in VSS
 * (equation 21), on two copies.  The bias master sits on the OTA's VSS, and
 * the 10 uA reference is an ideal source.  The deck exits with an error
-* unless each OUT sits within vdc_max of INP at DC.
+* unless each OUT sits within vdc_max of INP at DC, and unless a copy in the
+* LC-feedback bench of ac.sp has at least gain_min_db of open-loop gain at
+* 10 Hz, where (20) and (21) hold to 1 %.
 
 .param vcm  = 1.65
 .param iref = 10u
@@ -34,9 +36,22 @@ Vcmn  inpn  0     {vcm}
 Xotan inpn  outn  outn  vbn vddn vssn ota
 Cln   outn  0     {cl}
 
+* ----------------------------------------------------------------------------
+* Open-loop copy for the gain check
+* ----------------------------------------------------------------------------
+Vddg  vddg  0     {vdd}
+Irefg 0     vbg   {iref}
+Xbg   vbg   0     bias_master
+Ving  inpg  0     dc {vcm} ac 1
+Xotag inpg  inng  outg  vbg vddg 0 ota
+Lfbg  outg  inng  1G
+Cfbg  inng  0     1
+Clg   outg  0     {cl}
+
 .control
 set num_threads=1
 let vdc_max = 0.1
+let gain_min_db = 40
 
 * operating point
 op
@@ -52,6 +67,11 @@ if abs(offset_n) > vdc_max
 end
 
 ac lin 1 10 10
+let gain_check = db(v(outg) / (v(inpg) - v(inng)))
+if gain_check < gain_min_db
+  echo "Error: open-loop gain at 10 Hz is $&gain_check dB, below $&gain_min_db dB"
+  quit 1
+end
 let psrr_p_db = db(1 / v(outp))
 let psrr_n_db = db(1 / v(outn))
 print psrr_p_db psrr_n_db

@@ -171,7 +171,7 @@ AC_CASES = {
     # OUT held by the clamp diode at 3.95 V
     "railed":        {"sa_vos": 3.0},
     "below_unity":   {"sa_gm1": 0.5e-9},
-    # Cc and CL out of the way: |A| stays above 1 to past 1 GHz
+    # no Cc and p2 near 64 GHz: |A| stays above 1 past 1 GHz
     "no_crossing":   {"sa_cc": 1e-18, "sa_gm6": 10.0},
 }
 

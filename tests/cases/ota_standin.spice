@@ -17,7 +17,8 @@
 *   sa_vdd0, sa_vcm0        supply and common mode at which those terms vanish
 *
 * OUT = A (V(INP) - V(INN)) with A = gm1 r1 gm6 r2.  OUT is clamped to the
-* rails by diodes.
+* rails by diodes.  Node names are not case-sensitive, so the node behind
+* Rnoise is inr (as inp it would be INP itself and Rnoise would be shorted).
 
 .subckt bias_master VBIAS VSS
 Rbias VBIAS VSS 100k noisy=0
@@ -26,13 +27,13 @@ Rbias VBIAS VSS 100k noisy=0
 .subckt ota INP INN OUT VBIAS VDD VSS
 Isupply VDD VSS {sa_idd}
 Rload   VBIAS VSS 1G noisy=0
-Rnoise  INP inp {sa_rn}
+Rnoise  INP inr {sa_rn}
 Emid    mid 0 VDD VSS 0.5
 Emid0   mid0 mid VSS 0 1
 
 * effective differential input with offset, common-mode and supply terms
-Bdiff vd 0 V = V(inp) - V(INN) + sa_vos
-+ + (0.5 * (V(inp) + V(INN)) - sa_vcm0) / sa_cmrr
+Bdiff vd 0 V = V(inr) - V(INN) + sa_vos
++ + (0.5 * (V(inr) + V(INN)) - sa_vcm0) / sa_cmrr
 + + (V(VDD) - sa_vdd0) / sa_psrrp + V(VSS) / sa_psrrn
 
 * first stage, slew-limited, inverting into n1

@@ -29,9 +29,9 @@ set num_threads=1
 tran 5n 13u 0 5n
 
 * settled levels: before each edge and at the end
-meas tran low_start  find v(out) at=1u
-meas tran high_level find v(out) at=7u
-meas tran low_end    find v(out) at=13u
+meas tran low_start  find v(out) at=1u > /dev/null
+meas tran high_level find v(out) at=7u > /dev/null
+meas tran low_end    find v(out) at=13u > /dev/null
 let swing_rise = high_level - low_start
 let swing_fall = high_level - low_end
 if (swing_rise lt 0.9) or (swing_rise gt 1.1) or (swing_fall lt 0.9) or (swing_fall gt 1.1)
@@ -42,14 +42,14 @@ end
 * rising edge
 let rise_10 = low_start + 0.1 * swing_rise
 let rise_90 = low_start + 0.9 * swing_rise
-meas tran t_rise_10 when v(out)=$&rise_10 rise=1 td=1u
-meas tran t_rise_90 when v(out)=$&rise_90 rise=1 td=1u
+meas tran t_rise_10 when v(out)=$&rise_10 rise=1 td=1u > /dev/null
+meas tran t_rise_90 when v(out)=$&rise_90 rise=1 td=1u > /dev/null
 
 * falling edge
 let fall_90 = low_end + 0.9 * swing_fall
 let fall_10 = low_end + 0.1 * swing_fall
-meas tran t_fall_90 when v(out)=$&fall_90 fall=1 td=7u
-meas tran t_fall_10 when v(out)=$&fall_10 fall=1 td=7u
+meas tran t_fall_90 when v(out)=$&fall_90 fall=1 td=7u > /dev/null
+meas tran t_fall_10 when v(out)=$&fall_10 fall=1 td=7u > /dev/null
 
 let sr_rise_vus = 0.8e-6 * swing_rise / (t_rise_90 - t_rise_10)
 let sr_fall_vus = 0.8e-6 * swing_fall / (t_fall_10 - t_fall_90)

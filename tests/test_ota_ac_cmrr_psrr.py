@@ -1,5 +1,5 @@
 # ============================================================================
-# tests/test_ota_benches_b.py : ac, cmrr and psrr benches on the stand-in
+# tests/test_ota_ac_cmrr_psrr.py : ac, cmrr and psrr benches on the stand-in
 # ============================================================================
 from __future__ import annotations
 

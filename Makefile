@@ -14,6 +14,8 @@ all: views
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
+# GDS, SPICE and LEF of the test cells, and the SPICE of ota and bias_master
+# from designs/ota_$(KIT).toml.
 views:
 	$(PYTHON) -m ducat views --kit $(KIT) --out $(BUILD)
 

@@ -8,6 +8,7 @@ import json
 import sys
 from pathlib import Path
 
+from ducat.blocks import BiasMaster, Ota
 from ducat.cells import test_cells
 from ducat.checks import check_guard_ring, check_ihp_rules
 from ducat.emit import lef_text, subckt_text, write_gds
@@ -16,9 +17,11 @@ from ducat.sizing.tables import make_tables
 
 __all__ = ["main", "write_views"]
 
+DESIGNS = Path(__file__).resolve().parents[1] / "designs"
+
 
 def write_views(kit: str, out: Path) -> list[str]:
-    """Write GDS, SPICE and LEF of every test cell; return the cell names."""
+    """Write GDS, SPICE and LEF of every test cell and the blocks' SPICE; return the cell names."""
     cells = test_cells(kit)
     drawings = [cell.draw() for cell in cells]
     for folder in ("gds", "spice", "lef"):
@@ -29,7 +32,17 @@ def write_views(kit: str, out: Path) -> list[str]:
         (out / "spice" / f"{drawing.name}.spice").write_text(
             subckt_text(drawing, f"{type(cell).__name__}, {header}"))
         (out / "lef" / f"{drawing.name}.lef").write_text(lef_text(drawing))
-    return [drawing.name for drawing in drawings]
+    return [drawing.name for drawing in drawings] + write_blocks(kit, out)
+
+
+def write_blocks(kit: str, out: Path) -> list[str]:
+    """Write the SPICE of ota and bias_master from the kit's design file; return the cell names."""
+    design = f"designs/ota_{kit}.toml"
+    header = f"from {design}, written by python -m ducat views --kit {kit}; do not edit"
+    blocks = [block.from_design(DESIGNS / f"ota_{kit}.toml") for block in (Ota, BiasMaster)]
+    for block in blocks:
+        (out / "spice" / f"{block.name}.spice").write_text(block.spice_text(header))
+    return [block.name for block in blocks]
 
 
 def sizing_command(arguments: argparse.Namespace) -> str:
@@ -78,7 +91,7 @@ def sizing_command(arguments: argparse.Namespace) -> str:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ducat")
     commands = parser.add_subparsers(dest="command", required=True)
-    views = commands.add_parser("views", help="write GDS, SPICE and LEF of the test cells")
+    views = commands.add_parser("views", help="write GDS, SPICE and LEF of the test cells and SPICE of the OTA blocks")
     views.add_argument("--kit", required=True)
     views.add_argument("--out", type=Path, required=True)
     check = commands.add_parser("check", help="layout checks of a written GDS")

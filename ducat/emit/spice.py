@@ -5,7 +5,7 @@ from __future__ import annotations
 
 from ducat.geometry import Drawing, Element
 
-__all__ = ["subckt_text", "um"]
+__all__ = ["block_text", "subckt_text", "um"]
 
 
 def um(value: int, dbu_um: float) -> str:
@@ -27,4 +27,12 @@ def subckt_text(drawing: Drawing, header: str) -> str:
             f" w={um(device.w, dbu)}{unit} l={um(device.l, dbu)}{unit}"
         )
     lines.append(f".ends {drawing.name}")
+    return "\n".join(lines) + "\n"
+
+
+def block_text(name: str, ports: list[str], instances: list[tuple[str, tuple[str, ...], str]], header: str) -> str:
+    """One .subckt of subcircuit instances, each given as (name, nets, subcircuit)."""
+    lines = [f"* {name}: {header}", f".subckt {name} {' '.join(ports)}"]
+    lines += [f"X{instance} {' '.join(nets)} {cell}" for instance, nets, cell in instances]
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -28,7 +28,7 @@ Two commands set up and exercise a fresh machine. Both run from the repository's
 
 | Command     | What it does                                                                                   |
 |-------------|------------------------------------------------------------------------------------------------|
-| `make`      | Main job: writes every view (GDS, SPICE, LEF) of the primitive test cells on SKY130 into build/sky130. The OTA's views join it later. |
+| `make`      | Main job: writes every view (GDS, SPICE, LEF) of the primitive test cells on SKY130 and the SPICE netlists of `ota` and `bias_master` into build/sky130. Their GDS and LEF join it with the OTA layout. |
 | `make test` | Builds the views of both kits and the klayout-pex netlists of SG13G2, runs pytest and the IHP rule script, runs `signoff run` on signoff/prims_sky130.toml and signoff/prims_sg13g2.toml, and prints signoff/pending. |
 
 `.ci/run` installs the system tools that are missing and the Python packages, then calls `make test`.
@@ -130,6 +130,28 @@ The test cells, their pins and their figures are given in the datasheets *Primit
 SKY130* and *Primitive test cells on SG13G2*. The design-review table lists each finding of the
 reviews with the test or run that covers it.
 
+The OTA and its bias master are blocks of these primitives, built from a design file.
+`Ota.from_design(path)` and `BiasMaster.from_design(path)` (from `ducat.blocks`) read the file and
+refuse one of another kit, and `spice_text(header)` gives the block's subcircuit followed by the
+subcircuit of every child. `make views` writes them as ota.spice and bias_master.spice from
+designs/ota_KIT.toml. The children on each kit are given in the next table. A unit is two fingers
+of the W/L given.
+
+| Subcircuit           | Primitive                             | SKY130                         | SG13G2                         |
+|----------------------|---------------------------------------|--------------------------------|--------------------------------|
+| `ota_tail_sink`      | mirror, no diode, gate on VBIAS       | 7 + 22 units of 2/4 um, 4 rows | 7 + 22 units of 2/4 um, 6 rows |
+| `ota_pair`           | p+ ring on VSS around `ota_pair_core` | 4 units a side of 12.5/2 um    | 8 units a side of 6.25/2 um    |
+| `ota_load`           | PMOS mirror, diode on the INN side    | 4 + 4 units of 2/4 um, 4 rows  | 4 + 4 units of 2/4 um, 4 rows  |
+| `ota_driver`         | PMOS mirror of one group, no diode    | 12 units of 12.5/1 um, 2 rows  | 15 units of 10/1 um, 2 rows    |
+| `ota_cc`             | MiM array in a dummy ring             | 2 x 7 units of 18.4 um         | 4 x 4 units of 21.33 um        |
+| `ota_rz`             | poly resistor                         | 1 segment of 2.85 x 5.55 um    | 1 segment of 1 x 15.3 um       |
+| `bias_master_mirror` | diode-connected NMOS mirror           | 5 units of 2/4 um, 2 rows      | 5 units of 2/4 um, 2 rows      |
+
+A width is split into the fewest units whose fingers lie on the grid and within 12.5 um on SKY130
+(the pair test cell's finger) or 10 um on SG13G2 (the PCell limit). Each mirror takes the row count
+that draws it nearest a square, short of the latch-up reach of its ring, and leaves out a count
+whose filler units would make up a whole row. Cc's bottom plate is on OUT.
+
 ## 4. Hand sizing
 
 The sizing module implements the design equations of *Lab 5. Two-stage Miller OTA* on two device
@@ -169,13 +191,14 @@ row ducat:pex:kpex_rppd of signoff/pending holds the figures.
 
 The wall times below were measured on 2026-12-25 with each run held to two cores by `taskset`. The
 two sign-off runs and the clean-clone CI run are those of 53c3fa2, and the pytest time is taken from
-that CI run. The sign-off runs ran beside the same runs of 93578db on two other cores. The views,
-the rule script and klayout-pex were timed on 7bebd87 and have not changed since.
+that CI run. The sign-off runs ran beside the same runs of 93578db on two other cores. The rule
+script and klayout-pex were timed on 7bebd87 and have not changed since. The views were timed again
+once they included the netlists of `ota` and `bias_master`.
 
 | Run                                             | Wall time |
 |-------------------------------------------------|-----------|
-| `make views KIT=sky130`                         | 0.6 s     |
-| `make views KIT=sg13g2`                         | 0.4 s     |
+| `make views KIT=sky130`                         | 1.0 s     |
+| `make views KIT=sg13g2`                         | 0.8 s     |
 | `make ihp-rules`                                | 1.9 s     |
 | klayout-pex venv, built once by `make pex`      | 17 s      |
 | `make pex KIT=sg13g2`, venv present             | 70 s      |

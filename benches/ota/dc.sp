@@ -2,10 +2,11 @@
 * ============================================================================
 *
 * INN is switched by Vloop between OUT (follower, for idd_ua) and the open-loop
-* drive Vcm - Vdm/2 of the lab's DC bench.  Vdm = Vcen + Vwid * Vu, so each
-* dc sweep of Vu from -1 to 1 covers the window that Vcen and Vwid set at full
-* precision (alter takes an expression, while a dc command line would round
-* its bounds to six digits).
+* drive Vcm - Vdm/2 of the lab's DC bench.  At each Vcm a servo first finds
+* the Vdm that holds OUT at VDD/2 in one operating point.  Vctl then opens it,
+* and Vdm = Vcen + Vwid * Vu with Vcen at that Vdm, so a three-point dc sweep
+* of Vu gives the gain over a window far below VDD over the gain (alter takes
+* an expression, while a dc command line would round its bounds to six digits).
 
 .param iref = 10u
 .param cload = 25p
@@ -27,7 +28,10 @@ Vcen   cen  0    0
 Vwid   wid  0    0
 Vu     u    0    0
 Vloop  loop 0    1
-Bdm    dm   0    V = V(cen) + V(wid) * V(u)
+Vctl   ctl  0    0
+Vspan  spn  0    0.1
+Bsrv   srv  0    V = max(-V(spn), min(V(spn), 100 * (0.5 * V(vdda) - V(out))))
+Bdm    dm   0    V = V(ctl) * V(srv) + (1 - V(ctl)) * (V(cen) + V(wid) * V(u))
 Binp   inp  0    V = V(cm) + 0.5 * V(dm)
 Binn   inn  0    V = V(loop) * V(out) + (1 - V(loop)) * (V(cm) - 0.5 * V(dm))
 
@@ -40,8 +44,10 @@ set num_threads=1
 
 * settings
 let span      = 0.1
-let passes    = 10
+let passes    = 4
 let fine      = 0.02
+let settle    = 1e-3
+let window    = 1e-6
 let grid_step = 0.15
 let grid_half = 9
 let steps     = 8
@@ -59,18 +65,14 @@ let grid_idd  = vector(grid_size) * 0
 * crossing, 3 unresolved after all passes
 let vcm_now   = 0
 let lo        = 0
-let hi        = 0
 let pass      = 0
 let state     = 0
-let rising    = 0
-let reached   = 0
-let cross     = 0
 let out_a     = 0
 let out_b     = 0
+let out_c     = 0
 let gain      = 0
 let idd_here  = 0
 let vdm_here  = 0
-let step      = 0
 
 * edges: low gain, high gain, low supply current
 let edge_found = vector(3) * 0
@@ -111,10 +113,12 @@ destroy $curplot
 * ----------------------------------------------------------------------------
 * Jobs 0 to grid_size - 1 take the coarse Vcm grid about VDD/2.  Then each
 * edge takes steps bisections between its last good and first bad grid
-* point.  A search sweeps a 21-point window of Vdm, centres the next window
-* of two steps on the crossing of VDD/2, and stops once the two points about
-* the crossing are less than fine * VDD apart in OUT, their slope being the
-* gain.  The window shrinks tenfold a pass.
+* point.  A search holds OUT at VDD/2 with the servo (limited to +-span of
+* Vdm), which fails when OUT stays more than settle from VDD/2.  Then the
+* servo is opened and Vdm swept over +-window about the held value; the window
+* shrinks tenfold, at most passes times, until OUT moves less than fine * VDD
+* between points, and the slope is the gain.  ngspice may need its transient
+* op for the open-loop point, so the middle point must land back on VDD/2.
 alter vloop dc = 0
 let jobs = grid_size + 3 * steps
 let job  = 0
@@ -134,45 +138,46 @@ while job lt jobs
     end
   end
 
-  * crossing search
+  * held crossing
   if state eq 0
     alter vcm dc = vcm_now
-    let lo   = -span
-    let hi   = span
+    alter vctl dc = 1
+    op
+    let vdm_here = v(dm)
+    let idd_here = -i(vdda)
+    if abs(v(out) - mid) gt settle
+      let state = 2
+    end
+    destroy $curplot
+    alter vctl dc = 0
+    alter vcen dc = vdm_here
+    let lo   = window
     let pass = 0
   end
+
+  * slope about it
   while state eq 0
     if pass ge passes
       let state = 3
       break
     end
-    alter vcen dc = 0.5 * (lo + hi)
-    alter vwid dc = 0.5 * (hi - lo)
-    dc vu -1 1 0.1
-    if pass eq 0
-      let rising  = (v(out)[0] lt mid) and (v(out)[20] gt mid)
-      let reached = (v(out)[0] lt reach * 2 * mid) and (v(out)[20] gt (1 - reach) * 2 * mid)
+    alter vwid dc = lo
+    dc vu -1 1 1
+    let out_a = v(out)[0]
+    let out_b = v(out)[2]
+    let out_c = v(out)[1]
+    if abs(out_c - mid) gt fine * mid
+      let state = 3
+      break
     end
-    let cross = floor(mean(v(out) lt mid) * 21 + 0.5)
-    if (rising eq 0) or (cross lt 1) or (cross gt 20)
+    if out_b - out_a le 0
       let state = 2
     else
-      let out_a = v(out)[cross - 1]
-      let out_b = v(out)[cross]
-      if (out_a ge mid) or (out_b lt mid)
-        let state = 2
+      if out_b - out_a lt fine * 2 * mid
+        let gain  = (out_b - out_a) / (2 * lo)
+        let state = 1
       else
-        if out_b - out_a lt fine * 2 * mid
-          let gain     = (out_b - out_a) / (v(dm)[cross] - v(dm)[cross - 1])
-          let vdm_here = v(dm)[cross - 1] + (mid - out_a) / gain
-          let idd_here = -i(vdda)[cross - 1] - (i(vdda)[cross] - i(vdda)[cross - 1]) * (mid - out_a) / (out_b - out_a)
-          let state    = 1
-        else
-          let step     = v(dm)[cross] - v(dm)[cross - 1]
-          let vdm_here = v(dm)[cross - 1] + step * (mid - out_a) / (out_b - out_a)
-          let lo       = vdm_here - step
-          let hi       = vdm_here + step
-        end
+        let lo = lo / 10
       end
     end
     destroy $curplot
@@ -194,8 +199,8 @@ while job lt jobs
       echo "Error: OUT does not cross VDD/2 on a rising slope for Vdm within +-$&span V at Vcm = $&vcm_now V"
       quit 1
     end
-    if reached eq 0
-      echo "Error: OUT does not reach $&reach and 1 - $&reach of VDD for Vdm within +-$&span V at Vcm = $&vcm_now V"
+    if gain lt (1 - 2 * reach) * mid / span
+      echo "Error: a gain of $&gain cannot take OUT from $&reach to 1 - $&reach of VDD for Vdm within +-$&span V at Vcm = $&vcm_now V"
       quit 1
     end
     let gain_dc_db = db(gain)

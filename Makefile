@@ -5,7 +5,7 @@ KIT     ?= sky130
 PYTHON  ?= python3
 JOBS    ?= 2
 BUILD   := build/$(KIT)
-CONFIGS := signoff/prims_sky130.toml signoff/prims_sg13g2.toml
+CONFIGS := signoff/prims_sky130.toml signoff/prims_sg13g2.toml signoff/ota_sky130.toml
 
 .PHONY: all views test pytest ihp-rules signoff pending tables
 

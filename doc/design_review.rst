@@ -13,8 +13,8 @@ run that covers it.
 ------------------------------------
 
 The findings R1 to R12 of *Design review of the architecture*, section 2, are listed in the next
-table. The project has completed step 5 of the order of work (*ducat-cells architecture*, section
-11), so R4, R5 and R12 are covered, and R1, R6, R9 and R10 are covered in part by the sizing module.
+table. The project has completed step 6 of the order of work (*ducat-cells architecture*, section
+11), so R1 to R5 and R12 are covered on the SKY130 schematic, and R6, R7, R9, R10 and R11 in part.
 Every other row names the step that will add its test or run.
 
 .. list-table::
@@ -38,7 +38,10 @@ Every other row names the step that will add its test or run.
      - In part. ``analyse`` gives SR- = min(Itail/Cc, (I7 - Itail)/CL'), and tests/test_miller.py
        (test_slew_takes_the_sink_share) checks both branches. Both design points hold 1.15 V/us
        or more at every locked corner (``python -m ducat analyse designs/ota_<kit>.toml``).
-       Step 6: slew testbench (benches/ota/slew.sp), row slew_fall.
+       benches/ota/slew.sp with row slew_fall in ``signoff run signoff/ota_sky130.toml``: 1.11 V/us
+       or more on the SKY130 schematic at every corner (*Miller OTA on SKY130*, section 3).
+       tests/test_ota_dc_slew_offset_noise.py: stand-ins limited by the sink and by the source,
+       in both orders.
    * - R2
      - A follower step from 2.5 V down to 0.5 V takes the tail node to 0 V, the pair turns off and
        OUT latches near 18 mV. The 10% point is then crossed while the output falls freely, and the
@@ -47,8 +50,10 @@ Every other row names the step that will add its test or run.
      - Steps of 1 V inside the input common-mode range at every corner (near 1.5 V and 2.5 V),
        measured from 10% to 90% of the settled swing as *Lab 5. Two-stage Miller OTA*,
        section 3.3, requires.
-     - Not yet covered. Step 6: slew testbench (benches/ota/slew.sp), rows slew_rise and
-       slew_fall.
+     - benches/ota/slew.sp steps the follower from 1.5 V to 2.5 V and back, inside the
+       common-mode range at every corner, and times each edge from 10 % to 90 % of its settled
+       swing. Rows slew_rise and slew_fall in ``signoff run signoff/ota_sky130.toml`` (1.24 and
+       1.11 V/us or more). The deck fails unless both swings are 0.9 to 1.1 V.
    * - R3
      - The supply current was read from the open-loop sweep at Vdm = 0, where a 0.5 mV systematic
        offset rails the output and gives 37.9 uA at 0.05 V and 60.4 uA at 3.17 V against 59.98 uA
@@ -56,7 +61,10 @@ Every other row names the step that will add its test or run.
      - high
      - The current is read in the follower at 1.65 V from a source that feeds only the OTA's VDD
        pin, and is printed as a positive number.
-     - Not yet covered. Step 6: dc testbench (benches/ota/dc.sp), row supply_current.
+     - benches/ota/dc.sp reads idd_ua in the follower at 1.65 V from a source that feeds only the
+       OTA's VDD pin, before any open-loop point. Row supply_current in ``signoff run
+       signoff/ota_sky130.toml``: 58.14 to 58.59 uA. tests/test_ota_dc_slew_offset_noise.py holds
+       it to the stand-in's supply current.
    * - R4
      - ``make test`` built only the SKY130 views, and ota_sg13g2 and the primitive configurations
        found no GDS and no klayout-pex netlist. The cc_halved patch changed ``blocks/ota.py`` with no
@@ -104,7 +112,8 @@ Every other row names the step that will add its test or run.
      - medium
      - The locked corners pair fs with low passives and sf with high. A crossing study outside CI
        runs the other passive pairings and the 3.0 V and 3.6 V supply ends.
-     - Not yet covered. Step 6: every OTA testbench at the locked fs and sf corners. Step 9:
+     - In part. Every OTA testbench runs at the locked fs and sf corners on the SKY130 schematic,
+       where fs_hot gives the least gain (95.5 dB) and sf_hot the least rejection. Step 9:
        crossing study outside CI.
    * - R8
      - The requirement asks for LVS with KLayout on SG13G2, and the plan runs only the command's
@@ -127,7 +136,7 @@ Every other row names the step that will add its test or run.
      - In part. The gm/ID tables (data/gmid/) hold the gate-referred density at 100 kHz, and
        ``analyse`` adds the pair and the load-mirror term (gm3/gm1)^2. The design points give at
        most 28.4 nV/rtHz (SKY130, fs_hot) and 22.0 nV/rtHz (SG13G2, ss_hot).
-       Step 6: noise testbench (benches/ota/noise.sp), row noise_100k.
+       benches/ota/noise.sp, row noise_100k: 17.0 to 26.9 nV/rtHz on the SKY130 schematic.
    * - R10
      - With a 100/2 pair, Cc = 12 pF, a 400/1 driver and no Rz, the driver reaches gm6 of only
        0.57 mS hot and 0.88 mS cold at 40 uA. The margin was 42 deg at ss_hot, 40 deg at tt and
@@ -139,7 +148,8 @@ Every other row names the step that will add its test or run.
      - In part. ``rz_window`` gives 963 to 8557 ohm on SKY130 and 1643 to 8234 ohm on SG13G2
        (typical values, each corner's Rz following the kit's terms), and both design points use
        one 4.0 kOhm segment. tests/test_miller.py checks Rz 2 % inside and outside each end.
-       Step 6: ac testbench (benches/ota/ac.sp), rows phase_margin and gbw_hand_ratio.
+       benches/ota/ac.sp on the SKY130 schematic: phase_margin 69.3 deg or more and
+       gbw_hand_ratio 1.013 at tt.
    * - R11
      - Two kits with 8 testbenches at 11 corners and 40 mismatch samples make 256 runs at about 5 s
        of SKY130 model loading each, before fault re-runs, re-extraction and 22 start-up transients
@@ -149,8 +159,10 @@ Every other row names the step that will add its test or run.
      - The crystal's f and Q are stated with a step budget and a motional-current initial
        condition, and every testbench sets ``minutes``. Each configuration's sign-off time is
        measured on two cores and kept within a 45-minute plan.
-     - Not yet covered. Step 6 onwards: ``minutes`` on every testbench. Step 10: the crystal's
-       step budget, and the whole CI run on two cores held to the 45-minute plan.
+     - In part. Every OTA testbench runs within the sign-off's default time, so none sets
+       ``minutes``. ``signoff run signoff/ota_sky130.toml`` took 147 s on two cores, and the README
+       keeps the plan of the 45 minutes among the configurations with the SG13G2 projection.
+       Step 10: the crystal's step budget.
    * - R12
      - The specification asks for LU.b and the wide-metal spacing rules on IHP to be measured by a
        script of the project's own as well, and the plan had none.
@@ -304,9 +316,11 @@ R22 are covered by the sizing step.
        run one-op decks.
      - In part. The mismatch rows of both primitive configurations run
        ``benches/prims/pair_offset.sp`` and ``benches/prims/mirror_ratio.sp`` (issue 12), which
-       took the SG13G2 sign-off from 570 s to 211 s and the clean-clone CI run to 366 s. The README
-       plans the 45 minutes among the configurations still to come. Steps 6 and 8: budgets of the
-       OTA configurations.
+       took the SG13G2 sign-off from 570 s to 211 s and the clean-clone CI run to 366 s. The
+       SKY130 OTA signs off on its schematic in 147 s. The SG13G2 testbenches were timed on the
+       schematic at tt, ss_cold and ff_hot, and one primitive bench on klayout-pex against the
+       schematic (21 times slower for pair_n, 4.5 times for the mirrors), and the README sets the
+       budgets from them. Step 8: ota_sg13g2 within its budget.
    * - R20
      - The kit's res_xhigh_po body coefficient takes Rz from 4.0 to about 3.0 kOhm at 125 C, but
        ngspice drops it, so at ff_hot the scratch OTA gave 79.5 deg at 4.0 kOhm against 74.5 deg at
@@ -318,7 +332,9 @@ R22 are covered by the sizing step.
      - ``ducat.sizing.passives.poly_resistance``, used by ``analyse`` at every corner:
        tests/test_miller.py checks Rz at every locked corner and the fall to 0.785 of the 27 C
        value at 125 C. The SKY130 design point keeps 70.4 deg at ff_hot with Rz at 2731 ohm
-       (doc/sizing.rst, section 5). Step 6: the ac run outside CI.
+       (doc/sizing.rst, section 5). The ac testbench ran outside CI with Rz at its modelled value:
+       66.0 deg at ff_hot and 66.1 deg at fs_hot, against 69.3 and 69.4 deg in the sign-off
+       (*Miller OTA on SKY130*, section 4).
    * - R21
      - Open loop at Vdm = 0, IDD stays at 59.86 uA to 60.08 uA from 1.65 V to 3.0 V, so the
        supply-current method gives no upper edge, and a failed measure would void the dc run and
@@ -326,7 +342,9 @@ R22 are covered by the sizing step.
      - medium
      - The current method gives the lower edge only, read where OUT is at mid-supply. The upper
        edge comes from the gain, and a measure that can fail is in may_fail or out of the idd deck.
-     - Not yet covered. Step 6: dc testbench (benches/ota/dc.sp).
+     - benches/ota/dc.sp gives icmr_lo_idd_v from the current where OUT is held at mid-supply and
+       both edges from the gain. The edges are in the bench's ``may_fail`` and are left unprinted
+       outside 0.3 V to 3.0 V, and idd_ua is printed first from the follower.
    * - R22
      - A kit's design file in the [currents] form kept I7 at 45 uA when the sink was narrowed in the
        fault analysis, so gm6 and the margin did not move, while the drawn array would carry

@@ -19,7 +19,10 @@ kit's KLayout DRC (and Magic's full rules on SKY130), match their schematics in 
 simulated after extraction at three corners, on Magic's extraction on SKY130 and on klayout-pex's
 on SG13G2. The sizing module holds gm/ID tables of the four MOS devices at every locked corner and
 the Miller OTA's design equations, and gives the OTA's design point on each kit
-(designs/ota_sky130.toml, designs/ota_sg13g2.toml). Everything else of the specification is listed in
+(designs/ota_sky130.toml, designs/ota_sg13g2.toml). The OTA and its bias master are assembled
+from the primitives, and on SKY130 every binding row of its specification holds on the schematic at
+all eleven locked corners, measured by the project's seven testbenches in benches/ota/ (datasheet
+*Miller OTA on SKY130*). Everything else of the specification is listed in
 signoff/pending.
 
 ## 1. Set-up on a fresh machine
@@ -29,7 +32,7 @@ Two commands set up and exercise a fresh machine. Both run from the repository's
 | Command     | What it does                                                                                   |
 |-------------|------------------------------------------------------------------------------------------------|
 | `make`      | Main job: writes every view (GDS, SPICE, LEF) of the primitive test cells on SKY130 and the SPICE netlists of `ota` and `bias_master` into build/sky130. Their GDS and LEF join it with the OTA layout. |
-| `make test` | Builds the views of both kits and the klayout-pex netlists of SG13G2, runs pytest and the IHP rule script, runs `signoff run` on signoff/prims_sky130.toml and signoff/prims_sg13g2.toml, and prints signoff/pending. |
+| `make test` | Builds the views of both kits and the klayout-pex netlists of SG13G2, runs pytest and the IHP rule script, runs `signoff run` on signoff/prims_sky130.toml, signoff/prims_sg13g2.toml and signoff/ota_sky130.toml (the OTA on its schematic until its layout), and prints signoff/pending. |
 
 `.ci/run` installs the system tools that are missing and the Python packages, then calls `make test`.
 It also installs python3-venv with apt where no Python of 3.12 or later with venv is found. It needs
@@ -216,16 +219,24 @@ faults, whose copies are extracted again.
 CI must end within 60 minutes on two cores, and the plan holds it within 45. The configurations still
 to come are given the budgets in the next table, which the closing measurement of each step checks.
 
-| Part of `.ci/run`                                    | Now    | Plan   |
-|------------------------------------------------------|--------|--------|
-| install, views, klayout-pex, pytest, IHP rule script | 128 s  | 4 min  |
-| prims_sky130 and prims_sg13g2                        | 238 s  | 5 min  |
-| ota_sky130, on Magic's extraction                    | none   | 7 min  |
-| ota_sg13g2, on klayout-pex netlists                  | none   | 21 min |
-| pierce_sky130 and pierce_sg13g2, schematic level     | none   | 6 min  |
-| reserve                                              | none   | 2 min  |
-| whole run                                            | 366 s  | 45 min |
+| Part of `.ci/run`                                    | Now             | Plan   |
+|------------------------------------------------------|-----------------|--------|
+| install, views, klayout-pex, pytest, IHP rule script | CI_SETUP        | 5 min  |
+| prims_sky130 and prims_sg13g2                        | CI_PRIMS        | 5 min  |
+| ota_sky130, schematic now, Magic's extraction later  | 147 s           | 8 min  |
+| ota_sg13g2, on an SG13G2 extraction                  | none            | 18 min |
+| pierce_sky130 and pierce_sg13g2, schematic level     | none            | 6 min  |
+| reserve                                              | none            | 3 min  |
+| whole run                                            | CI_TOTAL        | 45 min |
 
-The SG13G2 OTA takes the largest share, because a testbench on a klayout-pex netlist runs about
-fifteen times slower than on Magic's SKY130 netlist. Its 40 offset samples each run one operating
-point of one follower, as the primitives' mismatch rows do.
+The SKY130 OTA takes 147 s on its schematic, almost all in its seven testbenches at eleven corners
+and the 40 offset samples. Its extraction, DRC, LVS and the five faults come with the layout.
+
+The SG13G2 OTA was timed on its schematic outside CI with the same testbenches (`signoff sim` on a
+scratch configuration at tt, ss_cold and ff_hot). A corner takes about 20 s of testbench time, so
+eleven corners and the offset samples come to about 4 minutes on two cores. On klayout-pex's RC
+netlists a testbench of pair_n ran 21 times slower than on the schematic, and one of the mirrors 4.5
+times, so an RC extraction of the whole OTA would not fit the plan. The SG13G2 OTA is therefore to be
+signed off on a C-only extraction, whose netlist adds capacitors but no nodes, within 18 minutes
+including its faults. The OTA's offset samples each run one operating point of one follower, as the
+primitives' mismatch rows do.

@@ -393,7 +393,32 @@ binding corners are the hot ones, where gm6 is least and on SKY130 Rz is lowest.
 icmr_high (>= 2.3 V) is met with 2.47 V at sf_hot on SKY130, and icmr_low (<= 1.3 V) reads at most
 1.11 V, which the pair's body effect will raise.
 
-5.4 First cut
+5.4 Against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA testbenches of step 6 ran on the schematics of both design points. The SKY130 figures come
+from ``signoff run signoff/ota_sky130.toml`` on d00149f (*Miller OTA on SKY130*, section 3) and the
+SG13G2 figures from ``signoff sim`` of each testbench at three corners on a scratch configuration of
+the same decks, outside CI. They are listed in the next table beside the analysis.
+
+=========  ===================  ==================  ==================  =====================
+Kit        Corner               Gain, dB            PM, deg             SR- V/us / noise nV
+=========  ===================  ==================  ==================  =====================
+SKY130     tt                   101.0 (102.7)       79.7 (83.6)         1.18 / 21.0 (1.15 / 22.1)
+SKY130     ff_hot               95.6 (99.1)         69.3 (70.4)         1.20 / 26.7 (1.15 / 28.3)
+SKY130     ss_hot               96.6 (100.1)        80.9 (78.8)         1.11 / 26.8 (1.15 / 28.4)
+SG13G2     tt                   102.2 (104.1)       74.4 (82.1)         1.14 / 15.9 (1.17 / 16.7)
+SG13G2     ss_cold              102.4 (104.0)       83.8 (91.4)         1.10 / 13.4 (1.16 / 13.8)
+SG13G2     ff_hot               101.3 (104.1)       64.7 (73.0)         1.17 / 19.9 (1.17 / 21.4)
+=========  ===================  ==================  ==================  =====================
+
+The analysis (in parentheses) puts the gain 2 dB to 3.5 dB high on both kits. On SKY130 it holds
+the phase margin within 4 deg. On SG13G2 it is 8 deg high, more than the Rz-C1 pole explains, so
+the SG13G2 schematic keeps only 4.7 deg above 60 deg at ff_hot and its falling slew 1.10 V/us at
+ss_cold, less than the 10 % room that the layout was to have. The SG13G2 design point is to be
+revisited with the extraction of step 8.
+
+5.5 First cut
 ~~~~~~~~~~~~~
 
 ``python -m ducat size --kit sky130`` gives the first cut from the targets with the IPN steps on

@@ -241,6 +241,6 @@ scratch configuration at tt, ss_cold and ff_hot). A corner takes about 20 s of t
 eleven corners and the offset samples come to about 4 minutes on two cores. On klayout-pex's RC
 netlists a testbench of pair_n ran 21 times slower than on the schematic, and one of the mirrors 4.5
 times, so an RC extraction of the whole OTA would not fit the plan. The SG13G2 OTA is therefore to be
-signed off on a C-only extraction, whose netlist adds capacitors but no nodes, within 18 minutes
-including its faults. The OTA's offset samples each run one operating point of one follower, as the
+signed off on klayout-pex's `--mode CC` netlist (coupled capacitance without wiring resistance, which
+adds capacitors but no nodes), within 18 minutes including its faults. The OTA's offset samples each run one operating point of one follower, as the
 primitives' mismatch rows do.

@@ -57,9 +57,10 @@ whose gain never crosses unity makes each deck fail. The testbenches are listed 
 Bench     Circuit                                                       Figures
 ========  ============================================================  =====================================
 dc        follower at VDD/2 for the supply current; open loop (lab      idd_ua, gain_dc_db, icmr_lo_v,
-          Figure 5) with the crossing of VDD/2 held by a servo and      icmr_hi_v, icmr_lo_idd_v
-          the slope from a three-point sweep of Vdm, on a 0.15 V Vcm
-          grid refined by 8 bisections at each edge
+          Figure 5) with the slope of OUT against Vdm from three-point   icmr_hi_v, icmr_lo_idd_v
+          sweeps held about the crossing of VDD/2 by a weak feedback
+          path, on a 0.15 V Vcm grid refined by 8 bisections at each
+          edge
 ac        LC feedback (lab Figure 9, 1 GH and 1 F) and a Middlebrook    gain_db, ugf_hz, pm_deg,
           probe in the follower (voltage and current injection in two   ugf_probe_hz, pm_probe_deg,
           copies); ``benches/ota/gbw_ratio.py`` divides ugf_hz by the   ugf_ratio, gbw_hand_ratio
@@ -75,10 +76,11 @@ offset    follower at VDD/2, one operating point, 40 mismatch samples   vos_mv
 
 The common-mode edges in dc are taken only where they lie inside 0.3 V to 3.0 V, and are listed in
 the bench's ``may_fail``. At tt_hot, ff_hot and fs_hot the gain stays within 3 dB up to 3.0 V, so
-icmr_hi_v is not printed there and the stretch row icmr_high reads "not measured". At some Vcm
-points the open-loop sweep converges only through ngspice's transient operating point, which the
-sign-off notes. The sweep's middle point must then land back within 33 mV of VDD/2, or the search
-fails.
+icmr_hi_v is not printed there and the stretch row icmr_high reads "not measured". Each point of
+the dc bench is closed through its Vdm source (Vdm = Vcen + step + 1e-4 (VDD/2 - OUT)), so Newton
+converges from a cold start without ngspice's transient operating point. The gain is the slope of
+OUT against the Vdm that the OTA sees, over 3 uV steps of the source, and a Vcm point counts as
+outside the range unless OUT lies within 1 mV of VDD/2 and the two half-slopes agree within 5 %.
 
 3. Figures at every corner
 --------------------------

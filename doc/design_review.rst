@@ -160,7 +160,7 @@ Every other row names the step that will add its test or run.
        condition, and every testbench sets ``minutes``. Each configuration's sign-off time is
        measured on two cores and kept within a 45-minute plan.
      - In part. Every OTA testbench runs within the sign-off's default time, so none sets
-       ``minutes``. ``signoff run signoff/ota_sky130.toml`` took 147 s on two cores, and the README
+       ``minutes``. ``signoff run signoff/ota_sky130.toml`` took 74 s on two cores, and the README
        keeps the plan of the 45 minutes among the configurations with the SG13G2 projection.
        Step 10: the crystal's step budget.
    * - R12
@@ -317,7 +317,7 @@ R22 are covered by the sizing step.
      - In part. The mismatch rows of both primitive configurations run
        ``benches/prims/pair_offset.sp`` and ``benches/prims/mirror_ratio.sp`` (issue 12), which
        took the SG13G2 sign-off from 570 s to 211 s and the clean-clone CI run to 366 s. The
-       SKY130 OTA signs off on its schematic in 147 s. The SG13G2 testbenches were timed on the
+       SKY130 OTA signs off on its schematic in 74 s. The SG13G2 testbenches were timed on the
        schematic at tt, ss_cold and ff_hot, and one primitive bench on klayout-pex against the
        schematic (21 times slower for pair_n, 4.5 times for the mirrors), and the README sets the
        budgets from them. Step 8: ota_sg13g2 within its budget.

@@ -87,20 +87,20 @@ outside the range unless OUT lies within 1 mV of VDD/2 and the two half-slopes a
 
 Every binding row of ``signoff/ota_sky130.limits.toml`` holds on the schematic at all eleven locked
 corners. The figures below come from ``taskset -c 0,1 signoff run signoff/ota_sky130.toml`` on
-d00149f, which ended SIGNOFF OPEN with only the rows that need the layout open.
+5c705b0, which ended SIGNOFF OPEN with only the rows that need the layout open.
 
     corner    gain dB  UGF kHz  PM deg  PM probe  ratio  SR+  SR-  IDD uA  vn nV  CMRR  PSRR+  PSRR-  CM lo
     tt          101.0     2115    79.7      79.4  0.9971  1.41  1.18   58.34   21.0  86.9   85.4   95.4   0.67
     tt_cold     103.7     2782    84.0      83.7  0.9964  1.42  1.19   58.24   17.1  89.7   88.9  100.3   0.80
     tt_hot       96.2     1582    75.2      75.0  0.9975  1.40  1.16   58.49   26.8  84.0   81.9   89.8   0.42
     ss_cold     103.9     2643    91.4      91.1  0.9963  1.26  1.15   58.19   17.1  89.3   88.4  100.2   0.83
-    ss_hot       96.6     1444    80.9      80.6  0.9978  1.24  1.11   58.44   26.8  83.5   81.4   89.7   0.45
+    ss_hot       96.6     1444    80.9      80.6  0.9978  1.24  1.11   58.44   26.8  83.5   81.4   89.7   0.46
     ff_cold     103.4     2982    76.3      76.0  0.9963  1.61  1.22   58.29   17.1  90.1   89.4  100.4   0.78
     ff_hot       95.6     1747    69.3      69.1  0.9971  1.59  1.20   58.54   26.7  84.6   82.5   89.8   0.39
     sf_cold     103.8     2679    91.5      91.2  0.9963  1.26  1.16   58.34   17.0  87.9   86.9   99.1   0.75
-    sf_hot       96.7     1458    80.9      80.6  0.9977  1.25  1.11   58.59   26.6  81.9   79.9   89.0   0.36
+    sf_hot       96.7     1458    80.9      80.6  0.9977  1.25  1.11   58.59   26.6  81.9   79.9   89.0   0.38
     fs_cold     103.5     2950    76.3      76.0  0.9964  1.60  1.21   58.14   17.1  91.2   90.7  101.6   0.86
-    fs_hot       95.5     1731    69.4      69.2  0.9973  1.59  1.20   58.39   26.9  86.1   83.9   90.2   0.45
+    fs_hot       95.5     1731    69.4      69.2  0.9973  1.59  1.20   58.39   26.9  86.1   83.9   90.2   0.46
 
 The least margin of each row is listed in the next table, with the analysis of *Hand sizing of the
 Miller OTA*, section 5.1, beside it. The last six rows are stretch rows. icmr_high is the least of
@@ -132,7 +132,7 @@ LC-feedback bench (gain_db), two simulations of one figure. The analysis puts th
 3.5 dB high, because its gds comes from tables at VDS = VDD/2 for every device. The phase margin
 agrees within 1.5 deg at the hot corners that bind it, and the analysis is 4 deg high at tt, where
 the Rz-C1 pole and the mirror pole that it leaves out take more of the margin. The gain-based lower
-edge of the common-mode range lies low (0.36 V to 0.86 V) because the first stage keeps its gain as
+edge of the common-mode range lies low (0.38 V to 0.86 V) because the first stage keeps its gain as
 the tail leaves saturation. The supply-current edge icmr_lo_idd_v, 0.95 V at tt, marks where the
 tail loses 5 % of its current.
 
@@ -159,6 +159,6 @@ the hot corners takes 3.3 deg of margin.
 5. Run time
 -----------
 
-``taskset -c 0,1 signoff run signoff/ota_sky130.toml`` took 147 s, of which 146 s were the
-testbenches. On one core the decks take about 4 s each to load the SKY130 models, the dc deck about
-20 s a corner and the 40 offset samples under 1 s of simulation each.
+``taskset -c 0,1 signoff run signoff/ota_sky130.toml`` took 74 s, of which 73 s were the
+testbenches. On one core the decks take about 4 s each to load the SKY130 models, the dc deck 4 s to
+7 s a corner (``signoff sim``) and the 40 offset samples under 1 s of simulation each.

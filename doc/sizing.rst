@@ -397,7 +397,7 @@ icmr_high (>= 2.3 V) is met with 2.47 V at sf_hot on SKY130, and icmr_low (<= 1.
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The OTA testbenches of step 6 ran on the schematics of both design points. The SKY130 figures come
-from ``signoff run signoff/ota_sky130.toml`` on d00149f (*Miller OTA on SKY130*, section 3) and the
+from ``signoff run signoff/ota_sky130.toml`` on 5c705b0 (*Miller OTA on SKY130*, section 3) and the
 SG13G2 figures from ``signoff sim`` of each testbench at three corners on a scratch configuration of
 the same decks, outside CI. They are listed in the next table beside the analysis.
 

@@ -194,7 +194,7 @@ row ducat:pex:kpex_rppd of signoff/pending holds the figures.
 
 The wall times below were measured on 2026-12-25 with each run held to two cores by `taskset`. The
 two primitive sign-offs are those of 53c3fa2, run beside the same runs of 93578db on two other cores,
-and their configurations have not changed since. The OTA sign-off is that of d00149f. The clean-clone
+and their configurations have not changed since. The OTA sign-off is that of 5c705b0. The clean-clone
 CI run and the pytest time within it are those of 5a85bfd. The rule script and klayout-pex were timed
 on 7bebd87 and have not changed since. The views were timed again once they included the netlists of
 `ota` and `bias_master`.
@@ -208,7 +208,7 @@ on 7bebd87 and have not changed since. The views were timed again once they incl
 | `make pex KIT=sg13g2`, venv present             | 70 s      |
 | `signoff run signoff/prims_sky130.toml`         | 27 s      |
 | `signoff run signoff/prims_sg13g2.toml`         | 211 s     |
-| `signoff run signoff/ota_sky130.toml`           | 147 s     |
+| `signoff run signoff/ota_sky130.toml`           | 74 s      |
 | `python3 -m pytest -q tests`                    | 135 s     |
 | `.ci/run` on a clean clone, with an empty HOME  | 564 s     |
 
@@ -227,13 +227,13 @@ out.
 |------------------------------------------------------|-----------------|--------|
 | install, views, klayout-pex, pytest, IHP rule script | about 179 s     | 5 min  |
 | prims_sky130 and prims_sg13g2                        | 238 s           | 5 min  |
-| ota_sky130, schematic now, Magic's extraction later  | 147 s           | 8 min  |
+| ota_sky130, schematic now, Magic's extraction later  | 74 s            | 8 min  |
 | ota_sg13g2, on an SG13G2 extraction                  | none            | 18 min |
 | pierce_sky130 and pierce_sg13g2, schematic level     | none            | 6 min  |
 | reserve                                              | none            | 3 min  |
 | whole run                                            | 564 s           | 45 min |
 
-The SKY130 OTA takes 147 s on its schematic, almost all in its seven testbenches at eleven corners
+The SKY130 OTA takes 74 s on its schematic, almost all in its seven testbenches at eleven corners
 and the 40 offset samples. Its extraction, DRC, LVS and the five faults come with the layout.
 
 The SG13G2 OTA was timed on its schematic outside CI with the same testbenches (`signoff sim` on a

@@ -195,7 +195,7 @@ row ducat:pex:kpex_rppd of signoff/pending holds the figures.
 The wall times below were measured on 2026-12-25 with each run held to two cores by `taskset`. The
 two primitive sign-offs are those of 53c3fa2, run beside the same runs of 93578db on two other cores,
 and their configurations have not changed since. The OTA sign-off is that of 5c705b0. The clean-clone
-CI run and the pytest time within it are those of 5a85bfd. The rule script and klayout-pex were timed
+CI run and the pytest time within it are those of 67fbc95. The rule script and klayout-pex were timed
 on 7bebd87 and have not changed since. The views were timed again once they included the netlists of
 `ota` and `bias_master`.
 
@@ -209,8 +209,8 @@ on 7bebd87 and have not changed since. The views were timed again once they incl
 | `signoff run signoff/prims_sky130.toml`         | 27 s      |
 | `signoff run signoff/prims_sg13g2.toml`         | 211 s     |
 | `signoff run signoff/ota_sky130.toml`           | 74 s      |
-| `python3 -m pytest -q tests`                    | 135 s     |
-| `.ci/run` on a clean clone, with an empty HOME  | 564 s     |
+| `python3 -m pytest -q tests`                    | 129 s     |
+| `.ci/run` on a clean clone, with an empty HOME  | 480 s     |
 
 The mismatch rows of both primitive configurations run one-op decks (`benches/prims/pair_offset.sp`
 and `benches/prims/mirror_ratio.sp`), so a sample no longer carries the ac analysis and the extra
@@ -220,18 +220,18 @@ faults, whose copies are extracted again.
 
 CI must end within 60 minutes on two cores, and the plan holds it within 45. The configurations still
 to come are given the budgets in the next table, which the closing measurement of each step checks.
-The first part is the rest of the 564 s of the CI run of 5a85bfd once the three sign-offs are taken
+The first part is the rest of the 480 s of the CI run of 67fbc95 once the three sign-offs are taken
 out.
 
 | Part of `.ci/run`                                    | Now             | Plan   |
 |------------------------------------------------------|-----------------|--------|
-| install, views, klayout-pex, pytest, IHP rule script | about 179 s     | 5 min  |
+| install, views, klayout-pex, pytest, IHP rule script | about 168 s     | 5 min  |
 | prims_sky130 and prims_sg13g2                        | 238 s           | 5 min  |
 | ota_sky130, schematic now, Magic's extraction later  | 74 s            | 8 min  |
 | ota_sg13g2, on an SG13G2 extraction                  | none            | 18 min |
 | pierce_sky130 and pierce_sg13g2, schematic level     | none            | 6 min  |
 | reserve                                              | none            | 3 min  |
-| whole run                                            | 564 s           | 45 min |
+| whole run                                            | 480 s           | 45 min |
 
 The SKY130 OTA takes 74 s on its schematic, almost all in its seven testbenches at eleven corners
 and the 40 offset samples. Its extraction, DRC, LVS and the five faults come with the layout.

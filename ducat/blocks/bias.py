@@ -4,38 +4,22 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from pathlib import Path
-from typing import Optional
 
-from ducat.blocks.parts import Instance, block_netlist, check_design, naming, squarest, unit_finger
+from ducat.blocks.parts import Block, Instance, block_netlist, naming, squarest, unit_finger
 from ducat.primitives import InterdigitatedMirror
-from ducat.sizing.design import Design, load_design
 
 __all__ = ["BiasMaster"]
 
 
 @dataclass(frozen=True)
-class BiasMaster:
+class BiasMaster(Block):
     """Diode-connected NMOS units that the reference current enters at VBIAS.
 
     The units are the mirror unit of the design, so the tail and sink of
     every OTA on VBIAS copy the master by their unit counts.
     """
 
-    kit: str
-    design: Design
     name: str = "bias_master"
-
-    @classmethod
-    def from_design(cls, path: Path | str, kit: Optional[str] = None, name: str = "bias_master") -> "BiasMaster":
-        design = load_design(path)
-        return cls(kit=design.kit if kit is None else kit, design=design, name=name)
-
-    def __post_init__(self) -> None:
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"name {self.name!r} is not a plain identifier")
-        check_design(self.kit, self.design)
-        self.instances()
 
     def ports(self) -> list[str]:
         return ["VBIAS", "VSS"]

@@ -4,21 +4,18 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from pathlib import Path
-from typing import Optional
 
-from ducat.blocks.parts import (Instance, block_netlist, cc_shape, check_design, naming, squarest, unit_finger,
+from ducat.blocks.parts import (Block, Instance, block_netlist, cc_shape, naming, squarest, unit_finger,
                                 unit_split)
 from ducat.geometry import to_dbu
 from ducat.kits import get_kit
 from ducat.primitives import CommonCentroidPair, GuardRing, InterdigitatedMirror, MimCapArray, PolyResistor
-from ducat.sizing.design import Design, load_design
 
 __all__ = ["Ota"]
 
 
 @dataclass(frozen=True)
-class Ota:
+class Ota(Block):
     """Two-stage Miller OTA: NMOS pair on a PMOS mirror load, PMOS driver,
     NMOS tail and sink mirrored from VBIAS, and Cc in series with Rz from
     the first stage's output to OUT.
@@ -27,20 +24,7 @@ class Ota:
     that drives the first stage's output, so OUT follows INP.
     """
 
-    kit: str
-    design: Design
     name: str = "ota"
-
-    @classmethod
-    def from_design(cls, path: Path | str, kit: Optional[str] = None, name: str = "ota") -> "Ota":
-        design = load_design(path)
-        return cls(kit=design.kit if kit is None else kit, design=design, name=name)
-
-    def __post_init__(self) -> None:
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"name {self.name!r} is not a plain identifier")
-        check_design(self.kit, self.design)
-        self.instances()
 
     def ports(self) -> list[str]:
         return ["INP", "INN", "OUT", "VBIAS", "VDD", "VSS"]

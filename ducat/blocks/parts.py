@@ -5,15 +5,16 @@ from __future__ import annotations
 
 from contextlib import contextmanager
 from dataclasses import dataclass
-from typing import Callable, Iterator, Mapping, Union
+from pathlib import Path
+from typing import Callable, Iterator, Mapping, Optional, Union
 
 from ducat.emit import block_text, subckt_text
 from ducat.geometry import Drawing, to_dbu
 from ducat.kits import get_kit
 from ducat.primitives import GuardRing, InterdigitatedMirror, MimCapArray, PolyResistor
-from ducat.sizing.design import Design
+from ducat.sizing.design import Design, load_design
 
-__all__ = ["Child", "Instance", "block_netlist", "cc_shape", "check_design", "naming", "squarest", "unit_finger",
+__all__ = ["Block", "Child", "Instance", "block_netlist", "cc_shape", "check_design", "naming", "squarest", "unit_finger",
            "unit_split"]
 
 Child = Union[InterdigitatedMirror, GuardRing, MimCapArray, PolyResistor]
@@ -41,6 +42,31 @@ def check_design(kit: str, design: Design) -> None:
         raise ValueError(f"design {design.source} is for {design.kit}, not for kit = {kit!r}")
     if design.mirror is None or design.compensation is None:
         raise ValueError(f"design {design.source} gives no [mirror] or no [compensation] in units")
+
+
+@dataclass(frozen=True)
+class Block:
+    """A cell built from a kit's design file; subclasses give name a default
+    and define instances()."""
+
+    kit: str
+    design: Design
+    name: str = ""
+
+    @classmethod
+    def from_design(cls, path: Path | str, kit: Optional[str] = None, name: Optional[str] = None):
+        design = load_design(path)
+        kit = design.kit if kit is None else kit
+        return cls(kit=kit, design=design) if name is None else cls(kit=kit, design=design, name=name)
+
+    def __post_init__(self) -> None:
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"name {self.name!r} is not a plain identifier")
+        check_design(self.kit, self.design)
+        self.instances()
+
+    def instances(self) -> list["Instance"]:
+        raise NotImplementedError
 
 
 @contextmanager

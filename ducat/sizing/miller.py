@@ -9,7 +9,7 @@ from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 from typing import Optional, Union
 
-from ducat.sizing.design import Design, Size
+from ducat.sizing.design import Design, Size, SquareLaw
 from ducat.sizing.passives import PassiveCorner, mim_capacitance, poly_resistance
 
 __all__ = [
@@ -122,15 +122,9 @@ class Operating:
 
 
 @dataclass(frozen=True)
-class SquareLawDevices:
+class SquareLawDevices(SquareLaw):
     """Textbook square law with channel-length modulation, gds = lambda ID."""
 
-    kn: float
-    kp: float
-    vtn: float
-    vtp: float
-    lambda_n: float
-    lambda_p: float
     corner: Corner = Corner("square law", "tt", 27.0)
 
     def operating(self, polarity: str, size: Size, current: float) -> Operating:
@@ -176,8 +170,7 @@ Devices = Union[SquareLawDevices, TableDevices]
 
 def devices_for(design: Design, corner: Optional[Corner] = None, folder: Optional[Path] = None) -> Devices:
     if design.square_law is not None:
-        law = design.square_law
-        return SquareLawDevices(law.kn, law.kp, law.vtn, law.vtp, law.lambda_n, law.lambda_p)
+        return SquareLawDevices(**asdict(design.square_law))
     if corner is None:
         corner = locked_corners(design.kit)[0]
     return TableDevices(design.kit, corner, folder)

@@ -12,6 +12,7 @@ from ducat.blocks import BiasMaster, Ota
 from ducat.cells import test_cells
 from ducat.checks import check_guard_ring, check_ihp_rules
 from ducat.emit import lef_text, subckt_text, write_gds
+from ducat.kits import get_kit
 from ducat.pex import PexError, fix_file, summarize_file
 from ducat.sizing.tables import make_tables
 
@@ -36,12 +37,17 @@ def write_views(kit: str, out: Path) -> list[str]:
 
 
 def write_blocks(kit: str, out: Path) -> list[str]:
-    """Write the SPICE of ota and bias_master from the kit's design file; return the cell names."""
+    """Write the SPICE of ota and bias_master from the kit's design file, and
+    their GDS and LEF on a kit whose block wiring is drawn; return the cell names."""
     design = f"designs/ota_{kit}.toml"
     header = f"from {design}, written by python -m ducat views --kit {kit}; do not edit"
     blocks = [block.from_design(DESIGNS / f"ota_{kit}.toml") for block in (Ota, BiasMaster)]
     for block in blocks:
         (out / "spice" / f"{block.name}.spice").write_text(block.spice_text(header))
+        if get_kit(kit).routing is not None:
+            drawing = block.draw()
+            write_gds(drawing, out / "gds" / f"{block.name}.gds")
+            (out / "lef" / f"{block.name}.lef").write_text(lef_text(drawing))
     return [block.name for block in blocks]
 
 

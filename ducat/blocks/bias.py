@@ -5,8 +5,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ducat.blocks.floorplan import MARGIN, Placed, Rails
 from ducat.blocks.parts import Block, Instance, block_netlist, naming, squarest, unit_finger
+from ducat.geometry import Drawing
+from ducat.kits import get_kit
 from ducat.primitives import InterdigitatedMirror
+from ducat.routing import Wiring
 
 __all__ = ["BiasMaster"]
 
@@ -42,3 +46,33 @@ class BiasMaster(Block):
     def spice_text(self, header: str) -> str:
         """The bias_master subcircuit and the subcircuit of its mirror."""
         return block_netlist(self.name, type(self).__name__, self.ports(), self.instances(), header)
+
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+    # The VSS rail and the VBIAS line sit at the heights of the ota's, so a
+    # row of ota cells placed beside the master joins both by abutment.
+    def draw(self, current_ua: float = 66.0) -> Drawing:
+        spec = get_kit(self.kit)
+        drawing = Drawing(spec, self.name)
+        wiring = Wiring(drawing, current_ua)
+        mirror = Placed(self.mirror().draw(), MARGIN, Rails.floor())
+        width = mirror.box.right + MARGIN
+        drawing.insert(mirror.drawing, mirror.x, mirror.y)
+        rails = Rails(width)
+        rails.draw(wiring)
+
+        ring = mirror.ring("bottom")
+        gate = mirror.bus("G", 0)
+        source = mirror.bus("S", 0)
+        quarter = (gate.right - gate.left) // 4
+        quarter -= quarter % spec.grid
+        for x in (ring.left + quarter, ring.right - quarter):
+            wiring.wire("VSS", "met1", x, rails.vss.center().y, x, ring.center().y, 1000)
+        rails.vss_strap(wiring, source.left + quarter, source)
+        rails.vss_strap(wiring, source.right - quarter, source)
+        rails.vbias_strap(wiring, gate.left + 2 * quarter, gate)
+
+        drawing.box("hvi", 0, 0, width, mirror.box.top)
+        drawing.order_ports(self.ports())
+        return drawing

@@ -5,11 +5,15 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
+from ducat.blocks.floorplan import GAP, MARGIN, RAIL, SIGNAL, Placed, Rails, bridge, centred
 from ducat.blocks.parts import (Block, Instance, block_netlist, cc_shape, naming, squarest, unit_finger,
                                 unit_split)
-from ducat.geometry import to_dbu
+from ducat.geometry import Drawing, snap_down, to_dbu
 from ducat.kits import get_kit
 from ducat.primitives import CommonCentroidPair, GuardRing, InterdigitatedMirror, MimCapArray, PolyResistor
+from ducat.routing import Wiring
 
 __all__ = ["Ota"]
 
@@ -89,11 +93,13 @@ class Ota(Block):
             return squarest(build, units)
 
     def cc(self) -> MimCapArray:
+        """Cc as a column of units beside the first stage.  Its value matters
+        and no ratio does, so the array has no dummy ring."""
         compensation = self.design.compensation
-        rows, columns = cc_shape(compensation.cc_units)
+        columns, rows = cc_shape(compensation.cc_units)
         with naming("[compensation] cc_side_um"):
             return MimCapArray(kit=self.kit, name=f"{self.name}_cc", unit=compensation.cc_side_um,
-                               rows=rows, columns=columns, dummies=1)
+                               rows=rows, columns=columns, dummies=0)
 
     def rz(self) -> PolyResistor:
         compensation = self.design.compensation
@@ -107,7 +113,8 @@ class Ota(Block):
     # Internal nets: tail (pair sources), mirror (M1 and M3 drains), first
     # (first stage's output, the driver's gate) and comp (Rz to Cc).  Cc's
     # bottom plate, the larger parasitic, sits on OUT, which the driver holds
-    # low in impedance, rather than on comp.
+    # low in impedance, rather than on comp.  Rz stands above Cc, so its
+    # lower end A is on comp.
     def instances(self) -> list[Instance]:
         return [
             Instance("tail_sink", self.tail_sink(), {"D0": "tail", "D1": "OUT", "G": "VBIAS", "S": "VSS", "B": "VSS"}),
@@ -115,10 +122,169 @@ class Ota(Block):
                                            "S": "tail", "B": "VSS"}),
             Instance("load", self.load(), {"D1": "first", "G": "mirror", "S": "VDD", "B": "VDD"}),
             Instance("driver", self.driver(), {"D0": "OUT", "G": "first", "S": "VDD", "B": "VDD"}),
-            Instance("rz", self.rz(), {"A": "first", "B": "comp", "SUB": "VSS"}),
+            Instance("rz", self.rz(), {"A": "comp", "B": "first", "SUB": "VSS"}),
             Instance("cc", self.cc(), {"TOP": "comp", "BOT": "OUT"}),
         ]
 
     def spice_text(self, header: str) -> str:
         """The ota subcircuit and the subcircuit of every child it instantiates."""
         return block_netlist(self.name, type(self).__name__, self.ports(), self.instances(), header)
+
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+    # The first stage stands on one vertical axis: tail and sink at the
+    # bottom, the pair in its ring above them and the load mirror on top.
+    # The driver stands to the right of the pair and load, Cc to the right
+    # of the driver with Rz above it.  Third metal runs vertically and
+    # fourth metal horizontally; second metal is the children's own.
+    def draw(self, current_ua: float = 66.0) -> Drawing:
+        """The ota cell with its children as subcells, wired to the rails and pins."""
+        spec = get_kit(self.kit)
+        grid = spec.grid
+        drawing = Drawing(spec, self.name)
+        wiring = Wiring(drawing, current_ua)
+        children = {instance.name: instance.child.draw() for instance in self.instances()}
+
+        # first stage on the axis
+        tail_sink = children["tail_sink"]
+        axis = MARGIN + snap_down(tail_sink.bbox().width() // 2, grid)
+        floor = Rails.floor()
+        placed: dict[str, Placed] = {"tail_sink": Placed(tail_sink, MARGIN, floor)}
+        top = placed["tail_sink"].box.top
+        for name in ("pair", "load"):
+            placed[name] = Placed(children[name], centred(axis, children[name], grid), top + GAP)
+            top = placed[name].box.top
+
+        # driver beside the first stage, level with the load's top
+        driver = children["driver"]
+        first_stage = max(placed["pair"].box.right, placed["load"].box.right)
+        placed["driver"] = Placed(driver, first_stage + GAP, top - driver.bbox().height())
+
+        # Cc beside the rest, Rz above Cc
+        cc, rz = children["cc"], children["rz"]
+        cc_left = max(part.box.right for part in placed.values()) + GAP
+        placed["cc"] = Placed(cc, cc_left, floor - GAP + SIGNAL)
+        placed["rz"] = Placed(rz, cc_left - GAP // 2, placed["cc"].box.top + MARGIN)
+        vdd_bottom = max(part.box.top for part in placed.values()) + GAP
+        width = max(part.box.right for part in placed.values()) + MARGIN
+
+        for part in placed.values():
+            drawing.insert(part.drawing, part.x, part.y)
+        rails = Rails(width)
+        rails.draw(wiring, vdd_bottom)
+        self._wire(wiring, rails, placed, axis, vdd_bottom)
+
+        # one thick-oxide marker over the whole cell
+        drawing.box("hvi", 0, 0, width, vdd_bottom + RAIL)
+        drawing.order_ports(self.ports())
+        return drawing
+
+    def _wire(self, wiring: Wiring, rails: Rails, placed: dict[str, Placed], axis: int, vdd_bottom: int) -> None:
+        tail_sink, pair, load = placed["tail_sink"], placed["pair"], placed["load"]
+        driver, rz, cc = placed["driver"], placed["rz"], placed["cc"]
+        drawing = wiring.drawing
+        grid = wiring.kit.grid
+        um = 1000
+        rail_y = vdd_bottom + RAIL // 2
+
+        # rings to the rails and to each other
+        bottom = tail_sink.ring("bottom")
+        eighth = snap_down(bottom.width() // 8, grid)
+        for step in (1, 3, 5, 7):
+            x = bottom.left + step * eighth
+            wiring.wire("VSS", "met1", x, rails.vss.center().y, x, bottom.center().y, 1000)
+        for x in (axis - 9 * um, axis + 9 * um):
+            bridge(wiring, "VSS", x, tail_sink.ring("top"), pair.ring("bottom"))
+            wiring.wire("VDD", "met1", x, load.ring("top").center().y, x, rail_y, 1000)
+        for x in (driver.box.left + driver.box.width() // 4, driver.box.right - driver.box.width() // 4):
+            x -= x % grid
+            wiring.wire("VDD", "met1", x, driver.ring("top").center().y, x, rail_y, 1000)
+        sides = [box for box in rz.shapes("SUB", "met1") if box.height() > box.width()]
+        side = min(sides, key=lambda box: box.left)
+        sub_x = side.center().x - side.center().x % grid
+        wiring.wire("VSS", "met1", sub_x, rails.vss.center().y, sub_x, side.center().y, 1000)
+
+        # OUT: driver drain down to the sink drain and on to the pin
+        drain = driver.bus("D0", -1)
+        sink = tail_sink.bus("D1", -1)
+        out_x = min(drain.right, sink.right) - 2 * um
+        out_x -= out_x % grid
+        if out_x < drain.left + 2 * um:
+            raise ValueError(f"the tail and sink array of {self.name} does not reach below the driver for OUT")
+        wiring.via("OUT", "met2", "met3", out_x, drain.center().y)
+        trunk = wiring.wire("OUT", "met3", out_x, drain.center().y, out_x, SIGNAL // 2, SIGNAL)
+        drawing.pin("OUT", "met3", kdb.Box(trunk.left, 0, trunk.right, 2 * SIGNAL))
+        wiring.via("OUT", "met2", "met3", out_x, sink.center().y)
+        plate_y = (tail_sink.box.top + pair.box.bottom) // 2
+        plate_y -= plate_y % grid
+        wiring.wire("OUT", "met3", out_x, plate_y, cc.box.left + SIGNAL, plate_y, SIGNAL)
+
+        # tail and sink: sources to VSS and gates to VBIAS at both ends,
+        # wherever OUT leaves room
+        source = tail_sink.bus("S", 0)
+        gate = tail_sink.bus("G", 0)
+        left = max(source.left, gate.left)
+        right = min(source.right, gate.right)
+        for x, strap in ((left + 1 * um, rails.vss_strap), (left + 4 * um, rails.vbias_strap),
+                         (right - 4 * um, rails.vbias_strap), (right - 1 * um, rails.vss_strap)):
+            if abs(x - out_x) >= 2 * um:
+                strap(wiring, x, source if strap == rails.vss_strap else gate)
+
+        # pair sources to the tail
+        self._strap(wiring, "tail", axis, pair.bus("S", 0), tail_sink.bus("D0", -1))
+
+        # inputs down to the bottom edge
+        for net, side_net, x in (("INN", "GA", axis - 3 * um), ("INP", "GB", axis + 3 * um)):
+            bus = pair.bus(side_net, 0)
+            wiring.via(net, "met2", "met3", x, bus.center().y)
+            wire = wiring.wire(net, "met3", x, bus.center().y, x, SIGNAL // 2, SIGNAL)
+            drawing.pin(net, "met3", kdb.Box(wire.left, 0, wire.right, 2 * SIGNAL))
+
+        # first-stage outputs as a matched pair about the axis
+        self._strap(wiring, "mirror", axis - 6 * um, pair.bus("DA", -1), load.bus("G", 0))
+        self._strap(wiring, "first", axis + 6 * um, pair.bus("DB", -1), load.bus("D1", 0))
+
+        # first on to the driver's gate and to Rz
+        gate = driver.bus("G", 0)
+        gate_y = gate.center().y
+        wiring.wire("first", "met3", axis + 6 * um, load.bus("D1", 0).center().y, axis + 6 * um, gate_y, SIGNAL)
+        wiring.via("first", "met3", "met4", axis + 6 * um, gate_y)
+        riser = gate.left + 1 * um
+        riser -= riser % grid
+        wiring.wire("first", "met4", axis + 6 * um, gate_y, riser, gate_y, SIGNAL)
+        wiring.via("first", "met2", "met4", riser, gate_y)
+        rz_first = rz.shapes("B", "met1")[0].center()
+        wiring.wire("first", "met3", riser, gate_y, riser, rz_first.y, SIGNAL)
+        wiring.via("first", "met3", "met4", riser, rz_first.y)
+        wiring.wire("first", "met4", riser, rz_first.y, rz_first.x, rz_first.y, SIGNAL)
+        wiring.via("first", "met1", "met4", rz_first.x, rz_first.y)
+
+        # load and driver sources up to VDD, clear of the first riser and OUT
+        for x in (axis - 12500, axis + 12500):
+            self._up(wiring, x, load.bus("S", -1), rail_y)
+        source = driver.bus("S", -1)
+        for x in (riser + 3 * um, source.right - 1 * um):
+            x -= x % grid
+            if source.left + SIGNAL <= x and abs(x - out_x) >= 3 * um:
+                self._up(wiring, x, source, rail_y)
+
+        # comp: Rz down to the Cc top-plate bus
+        rz_comp = rz.shapes("A", "met1")[0].center()
+        top_bus = cc.shapes("TOP", "met4")[0]
+        wiring.via("comp", "met1", "met4", rz_comp.x, rz_comp.y)
+        wiring.wire("comp", "met4", rz_comp.x, rz_comp.y, rz_comp.x, top_bus.center().y, SIGNAL)
+
+    @staticmethod
+    def _strap(wiring: Wiring, net: str, x: int, lower: kdb.Box, upper: kdb.Box) -> None:
+        """Third-metal strap between two second-metal buses."""
+        wiring.via(net, "met2", "met3", x, lower.center().y)
+        wiring.via(net, "met2", "met3", x, upper.center().y)
+        wiring.wire(net, "met3", x, lower.center().y, x, upper.center().y, SIGNAL)
+
+    @staticmethod
+    def _up(wiring: Wiring, x: int, bus: kdb.Box, rail_y: int) -> None:
+        """Third-metal strap from a source bus up to the VDD rail."""
+        wiring.via("VDD", "met2", "met3", x, bus.center().y)
+        wiring.wire("VDD", "met3", x, bus.center().y, x, rail_y, SIGNAL)
+        wiring.via("VDD", "met1", "met3", x, rail_y)

@@ -24,8 +24,9 @@ Child = Union[InterdigitatedMirror, GuardRing, MimCapArray, PolyResistor]
 FINGER_LIMIT = {"sky130": 12.5, "sg13g2": 10.0}
 MOST_UNITS = 64
 
-# longest side of a Cc array over its shortest, in units
-CC_ASPECT = 4
+# longest side of a Cc array over its shortest, in units; 7 units, half of
+# 14, draw as a single column
+CC_ASPECT = 7
 
 
 # ----------------------------------------------------------------------------
@@ -110,7 +111,8 @@ def unit_split(kit: str, role: str, width_um: float, step: int) -> tuple[float, 
 # Array shapes
 # ----------------------------------------------------------------------------
 def cc_shape(units: int) -> tuple[int, int]:
-    """Rows and columns of a Cc array, rows the greatest divisor not above the square root."""
+    """Short and long side of a Cc array in units, the short side the greatest
+    divisor not above the square root."""
     rows = max(divisor for divisor in range(1, units + 1) if units % divisor == 0 and divisor * divisor <= units)
     columns = units // rows
     if columns > CC_ASPECT * rows:

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from types import MappingProxyType
 from typing import Mapping, Optional
 
-__all__ = ["Kit", "Layer", "MimRules", "MosRules", "PolyResRules", "get_kit", "KNOWN_KITS"]
+__all__ = ["Cut", "Kit", "Layer", "Metal", "MimRules", "MosRules", "PolyResRules", "RoutingRules", "get_kit",
+           "KNOWN_KITS"]
 
 
 @dataclass(frozen=True)
@@ -142,6 +143,56 @@ class PolyResRules:
 
 
 @dataclass(frozen=True)
+class Metal:
+    """Width, spacing and area rules of a routing metal, in database units,
+    and its average DC current limit in mA per um of width."""
+
+    width: int
+    space: int
+    wide_space: int
+    wide: int
+    area: int
+    current_ma_um: float
+
+
+@dataclass(frozen=True)
+class Cut:
+    """A via between two metals, its size and the enclosure on each side, in
+    database units; an end is the larger enclosure on one pair of sides."""
+
+    below: str
+    above: str
+    size: int
+    space: int
+    below_enclosure: int
+    below_end: int
+    above_enclosure: int
+    above_end: int
+    current_ma: float
+
+
+@dataclass(frozen=True)
+class RoutingRules:
+    """Metals and cuts that block wiring is drawn with, lowest first."""
+
+    metals: Mapping[str, Metal]
+    cuts: Mapping[str, Cut]
+    source: str
+
+    def metal(self, name: str) -> Metal:
+        try:
+            return self.metals[name]
+        except KeyError:
+            raise ValueError(f"{name} is not a routing metal") from None
+
+    def cut(self, below: str, above: str) -> tuple[str, Cut]:
+        for name, cut in self.cuts.items():
+            if (cut.below, cut.above) == (below, above):
+                return name, cut
+        raise ValueError(f"no cut joins {below} to {above}")
+
+
+@dataclass(frozen=True)
 class Kit:
     """Layers, rules and device names that the generators draw with."""
 
@@ -160,6 +211,7 @@ class Kit:
     mim: Optional[MimRules]
     poly_res_model: str
     poly_res: Optional[PolyResRules]
+    routing: Optional[RoutingRules] = None
 
     def layer(self, name: str) -> Layer:
         try:
@@ -193,6 +245,11 @@ class Kit:
         if not (rules.min_width <= width <= rules.max_width and self.on_grid(width)):
             raise ValueError(f"{self.name} has no poly resistor of width {width * self.dbu_um:g} um")
         return self.poly_res_model
+
+    def routing_rules(self) -> RoutingRules:
+        if self.routing is None:
+            raise ValueError(f"block wiring is not drawn on {self.name} yet")
+        return self.routing
 
     def device(self, polarity: str) -> str:
         if polarity == "n":

@@ -3,7 +3,7 @@
 # ============================================================================
 from __future__ import annotations
 
-from ducat.kits import Kit, Layer, MimRules, MosRules, PolyResRules, frozen_map
+from ducat.kits import Cut, Kit, Layer, Metal, MimRules, MosRules, PolyResRules, RoutingRules, frozen_map
 
 LAYERS = {
     "nwell":   Layer(64, 20),
@@ -22,6 +22,7 @@ LAYERS = {
     "met1":    Layer(68, 20, "met1"),
     "via":     Layer(68, 44),
     "met2":    Layer(69, 20, "met2"),
+    "via2":    Layer(69, 44),
     "met3":    Layer(70, 20, "met3"),
     "via3":    Layer(70, 44),
     "met4":    Layer(71, 20, "met4"),
@@ -125,6 +126,26 @@ POLY_RES_RULES = PolyResRules(
     thick_oxide          = True,
 )
 
+# Block wiring, in nm, from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef)
+# and the periphery rules it cites.  Current limits are the LEF's average DC
+# figures at Tj = 90 C.
+ROUTING = RoutingRules(
+    metals=frozen_map({
+        #              width  space  wide_space  wide  area(nm2)  mA/um
+        "met1": Metal(   140,   140,        280,  3000,    83000,   2.8),
+        "met2": Metal(   140,   140,        280,  3000,    67600,   2.8),
+        "met3": Metal(   300,   300,        400,  3000,   240000,   6.8),
+        "met4": Metal(   300,   300,        400,  3000,   240000,   6.8),
+    }),
+    cuts=frozen_map({
+        #                below   above  size  space  below  end  above  end    mA
+        "via":  Cut("met1", "met2",  150,  170,    55,   85,    55,   85, 0.29),
+        "via2": Cut("met2", "met3",  200,  200,    40,   85,    65,   65, 0.48),
+        "via3": Cut("met3", "met4",  200,  200,    60,   90,    65,   65, 0.48),
+    }),
+    source="technology LEF sky130_fd_sc_hd__nom.tlef, average DC current at Tj = 90 C",
+)
+
 SKY130 = Kit(
     name="sky130",
     dbu_um=0.001,
@@ -141,4 +162,5 @@ SKY130 = Kit(
     mim=MIM,
     poly_res_model="sky130_fd_pr__res_xhigh_po",
     poly_res=POLY_RES_RULES,
+    routing=ROUTING,
 )

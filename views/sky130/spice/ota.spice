@@ -4,7 +4,7 @@ Xtail_sink tail OUT VBIAS VSS VSS ota_tail_sink
 Xpair mirror first INN INP tail VSS ota_pair
 Xload first mirror VDD VDD ota_load
 Xdriver OUT first VDD VDD ota_driver
-Xrz first comp VSS ota_rz
+Xrz comp first VSS ota_rz
 Xcc comp OUT ota_cc
 .ends ota
 
@@ -182,40 +182,16 @@ XR2 SUB SUB SUB sky130_fd_pr__res_xhigh_po_2p85 l=5.55
 
 * ota_cc: MimCapArray, from designs/ota_sky130.toml, written by python -m ducat views --kit sky130; do not edit
 .subckt ota_cc TOP BOT
-XC0 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC1 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC2 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC3 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC4 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC5 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC6 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC7 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC8 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC9 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC10 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC11 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC12 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC13 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC14 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC15 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC16 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC17 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC18 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC19 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC20 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC21 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC22 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC23 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC24 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC25 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC26 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC27 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC28 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC29 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC30 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC31 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC32 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC33 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC34 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC35 BOT BOT sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XC0 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC3 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC5 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC6 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC7 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC8 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC9 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC10 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+XC11 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 .ends ota_cc

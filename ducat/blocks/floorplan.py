@@ -1,0 +1,116 @@
+# ============================================================================
+# ducat/blocks/floorplan.py : placed children, rails and straps of a block
+# ============================================================================
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from ducat.geometry import Drawing, snap_down
+from ducat.routing import Wiring
+
+__all__ = ["Placed", "Rails", "bridge", "centred"]
+
+# block rows, in nm
+RAIL = 2000
+BIAS_LINE = 800
+BIAS_SPACE = 800
+GAP = 3000
+MARGIN = 1000
+SIGNAL = 500
+BRIDGE = 1000
+
+
+@dataclass(frozen=True)
+class Placed:
+    """A child drawing and where its origin sits in the block."""
+
+    drawing: Drawing
+    x: int
+    y: int
+
+    @property
+    def box(self) -> kdb.Box:
+        return self.drawing.bbox().moved(self.x, self.y)
+
+    def shapes(self, net: str, layer: str) -> list[kdb.Box]:
+        boxes = [shape.moved(self.x, self.y) for found, shape in self.drawing.pins.get(net, []) if found == layer]
+        if not boxes:
+            raise ValueError(f"{self.drawing.name} has no {layer} pin {net}")
+        return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+    def bus(self, net: str, index: int = 0) -> kdb.Box:
+        """The index-th second-metal bus of a net, counted from the bottom."""
+        return self.shapes(net, "met2")[index]
+
+    def ring(self, side: str, net: str = "B") -> kdb.Box:
+        """One side of the child's first-metal ring."""
+        sides = [box for box in self.shapes(net, "met1")]
+        across = [box for box in sides if box.width() > box.height()]
+        if side == "bottom":
+            return min(across, key=lambda box: box.bottom)
+        if side == "top":
+            return max(across, key=lambda box: box.top)
+        raise ValueError(f"ring side must be bottom or top, got {side!r}")
+
+
+def centred(axis: int, drawing: Drawing, grid: int) -> int:
+    """Left edge that centres a drawing on the axis, on the grid."""
+    return axis - snap_down(drawing.bbox().width() // 2, grid)
+
+
+def bridge(wiring: Wiring, net: str, x: int, lower: kdb.Box, upper: kdb.Box) -> None:
+    """First-metal strap from the top of one ring side to the bottom of the one above."""
+    wiring.wire(net, "met1", x, lower.center().y, x, upper.center().y, BRIDGE)
+
+
+@dataclass(frozen=True)
+class Rails:
+    """VSS rail along the bottom with the VBIAS line above it, and an
+    optional VDD rail along the top, each across the block's full width so
+    that blocks placed side by side join them by abutment."""
+
+    width: int
+
+    @property
+    def vss(self) -> kdb.Box:
+        return kdb.Box(0, 0, self.width, RAIL)
+
+    @property
+    def vbias(self) -> kdb.Box:
+        return kdb.Box(0, RAIL + BIAS_SPACE, self.width, RAIL + BIAS_SPACE + BIAS_LINE)
+
+    @staticmethod
+    def floor() -> int:
+        """Lowest edge of a child above the VBIAS line."""
+        return RAIL + BIAS_SPACE + BIAS_LINE + GAP
+
+    def draw(self, wiring: Wiring, vdd_bottom: int | None = None) -> None:
+        drawing = wiring.drawing
+        middle = RAIL // 2
+        wiring.wire("VSS", "met1", RAIL // 2, middle, self.width - RAIL // 2, middle, RAIL)
+        drawing.pin("VSS", "met1", self.vss)
+        line = self.vbias
+        centre = line.center().y
+        wiring.wire("VBIAS", "met2", BIAS_LINE // 2, centre, self.width - BIAS_LINE // 2, centre, BIAS_LINE)
+        for left in (0, self.width - RAIL):
+            drawing.pin("VBIAS", "met2", kdb.Box(left, line.bottom, left + RAIL, line.top))
+        if vdd_bottom is not None:
+            top = vdd_bottom + RAIL
+            wiring.wire("VDD", "met1", RAIL // 2, vdd_bottom + middle, self.width - RAIL // 2, vdd_bottom + middle,
+                        RAIL)
+            drawing.pin("VDD", "met1", kdb.Box(0, vdd_bottom, self.width, top))
+
+    def vss_strap(self, wiring: Wiring, x: int, bus: kdb.Box) -> None:
+        """Third-metal strap from a source bus down to the VSS rail."""
+        wiring.via("VSS", "met2", "met3", x, bus.center().y)
+        wiring.wire("VSS", "met3", x, bus.center().y, x, RAIL // 2, SIGNAL)
+        wiring.via("VSS", "met1", "met3", x, RAIL // 2)
+
+    def vbias_strap(self, wiring: Wiring, x: int, bus: kdb.Box) -> None:
+        """Third-metal strap from a gate bus down to the VBIAS line."""
+        centre = self.vbias.center().y
+        wiring.via("VBIAS", "met2", "met3", x, bus.center().y)
+        wiring.wire("VBIAS", "met3", x, bus.center().y, x, centre, SIGNAL)
+        wiring.via("VBIAS", "met2", "met3", x, centre)

@@ -11,10 +11,12 @@ from pathlib import Path
 from ducat.blocks import BiasMaster, Ota
 from ducat.cells import test_cells
 from ducat.checks import check_guard_ring, check_ihp_rules
+from ducat.checks.layout_file import UnreadableLayout
 from ducat.emit import lef_text, subckt_text, write_gds
 from ducat.kits import get_kit
 from ducat.pex import PexError, fix_file, summarize_file
 from ducat.sizing.tables import make_tables
+from ducat.views import plot_gds
 
 __all__ = ["main", "write_views"]
 
@@ -111,6 +113,12 @@ def main(argv: list[str] | None = None) -> int:
     ihp = checks.add_parser("ihp-rules", help="SG13G2 LU.b and wide-metal spacing on a flattened cell")
     ihp.add_argument("gds", type=Path)
     ihp.add_argument("--cell", required=True, help="top cell")
+    plot = commands.add_parser("plot", help="PNG plot of a GDS cell, hierarchy expanded")
+    plot.add_argument("gds", type=Path)
+    plot.add_argument("--cell", required=True)
+    plot.add_argument("--out", type=Path, required=True, help="PNG file")
+    plot.add_argument("--kit", default="sky130")
+    plot.add_argument("--width", type=int, default=900, help="image width in pixels")
     pex = commands.add_parser("pex-fix", help="klayout-pex netlist made to simulate as Magic's")
     pex.add_argument("source", type=Path, help="netlist written by kpex")
     pex.add_argument("target", type=Path, help="edited netlist")
@@ -168,6 +176,15 @@ def main(argv: list[str] | None = None) -> int:
             print(f"ducat: {error}", file=sys.stderr)
             return 2
         print(fixed.line())
+        return 0
+
+    if arguments.command == "plot":
+        try:
+            plot_gds(arguments.gds, arguments.cell, arguments.out, arguments.kit, arguments.width)
+        except (UnreadableLayout, ValueError, OSError) as error:
+            print(f"ducat: {error}", file=sys.stderr)
+            return 2
+        print(f"plot of {arguments.cell} in {arguments.out}")
         return 0
 
     if arguments.command == "check" and arguments.check == "ihp-rules":

@@ -7,7 +7,7 @@ JOBS    ?= 2
 BUILD   := build/$(KIT)
 CONFIGS := signoff/prims_sky130.toml signoff/prims_sg13g2.toml signoff/ota_sky130.toml
 
-.PHONY: all views test pytest ihp-rules signoff pending tables
+.PHONY: all views test pytest ihp-rules guard-ring signoff pending tables
 
 all: views
 
@@ -39,6 +39,7 @@ test:
 	$(MAKE) --no-print-directory pytest
 	status=0; \
 	$(MAKE) --no-print-directory ihp-rules || status=1; \
+	$(MAKE) --no-print-directory guard-ring || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -64,6 +65,14 @@ ihp-rules:
 	@status=0; for gds in build/sg13g2/gds/*.gds; do \
 	    $(PYTHON) -m ducat check ihp-rules $$gds --cell $$(basename $$gds .gds) || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Guard ring of the OTA's input pair
+# ----------------------------------------------------------------------------
+# Not part of the SKY130 sign-off, so it runs here on the built GDS.
+guard-ring:
+	$(MAKE) --no-print-directory views KIT=sky130
+	$(PYTHON) -m ducat check guard-ring build/sky130/gds/ota.gds --cell ota --enclose ota_pair_core --net VSS
 
 # ----------------------------------------------------------------------------
 # klayout-pex netlists of the SG13G2 cells

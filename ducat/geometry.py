@@ -118,12 +118,14 @@ class Drawing:
         self.cell.shapes(self.index(layer)).insert(shape)
         return shape
 
-    def pin(self, net: str, layer: str, shape: kdb.Box) -> None:
-        """Mark a drawn shape as a pin of a port and label it at its centre."""
+    def pin(self, net: str, layer: str, shape: kdb.Box, at: kdb.Point | None = None) -> None:
+        """Mark a drawn shape as a pin of a port and label it at its centre, or at a point on it."""
         if layer not in self.kit.label_datatypes:
             raise ValueError(f"pins must lie on a routing layer, not {layer}")
+        centre = shape.center() if at is None else at
+        if not shape.contains(centre):
+            raise ValueError(f"label {net} at {centre} lies off its pin {shape}")
         self.cell.shapes(self.index(layer, "pin")).insert(shape)
-        centre = shape.center()
         label = kdb.Text(net, kdb.Trans(snap_down(centre.x, self.kit.grid), snap_down(centre.y, self.kit.grid)))
         self.cell.shapes(self.index(layer, "label")).insert(label)
         self.pins.setdefault(net, []).append((layer, shape))

@@ -20,6 +20,11 @@
 * INP at DC, or when a gain never falls through 0 dB in the sweep.
 * The figures are also written to ac_figures.txt for benches/ota/gbw_ratio.py.
 
+* Dynamic and true gmin stepping can drive the res_xhigh_po body expression
+* out of range on the extracted netlist ("out of range for ^"), which voids
+* the run, so an op that Newton alone does not solve goes to source stepping.
+.option gminsteps=0
+
 .param vcm  = 1.65
 .param iref = 10u
 .param cl   = 25p

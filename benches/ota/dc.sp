@@ -9,6 +9,11 @@
 * Every operating point is closed through Bdm, because open-loop points and a
 * clamped servo of high gain converge to false solutions on the PSP schematic.
 
+* Dynamic and true gmin stepping can drive the res_xhigh_po body expression
+* out of range on the extracted netlist ("out of range for ^"), which voids
+* the run, so an op that Newton alone does not solve goes to source stepping.
+.option gminsteps=0
+
 .param iref = 10u
 .param cload = 25p
 

@@ -5,6 +5,11 @@
 * density is OUT's density over the follower's gain, read at 1 kHz and
 * 100 kHz.
 
+* Dynamic and true gmin stepping can drive the res_xhigh_po body expression
+* out of range on the extracted netlist ("out of range for ^"), which voids
+* the run, so an op that Newton alone does not solve goes to source stepping.
+.option gminsteps=0
+
 .param iref  = 10u
 .param cload = 25p
 

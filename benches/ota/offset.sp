@@ -4,6 +4,11 @@
 * One follower at VDD/2 and one operating point, so that a mismatch sample
 * costs one op.  vos_mv is V(OUT) - V(INP), positive when OUT sits above INP.
 
+* Dynamic and true gmin stepping can drive the res_xhigh_po body expression
+* out of range on the extracted netlist ("out of range for ^"), which voids
+* the run, so an op that Newton alone does not solve goes to source stepping.
+.option gminsteps=0
+
 .param iref  = 10u
 .param cload = 25p
 

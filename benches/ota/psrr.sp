@@ -11,6 +11,11 @@
 * LC-feedback bench of ac.sp has at least gain_min_db of open-loop gain at
 * 10 Hz, where (20) and (21) hold to 1 %.
 
+* Dynamic and true gmin stepping can drive the res_xhigh_po body expression
+* out of range on the extracted netlist ("out of range for ^"), which voids
+* the run, so an op that Newton alone does not solve goes to source stepping.
+.option gminsteps=0
+
 .param vcm  = 1.65
 .param iref = 10u
 .param cl   = 25p

@@ -6,6 +6,11 @@
 * levels that OUT holds just before the edge and at the end of the settling
 * time, and the rate is 80 % of the swing over that time.
 
+* Dynamic and true gmin stepping can drive the res_xhigh_po body expression
+* out of range on the extracted netlist ("out of range for ^"), which voids
+* the run, so an op that Newton alone does not solve goes to source stepping.
+.option gminsteps=0
+
 .param iref   = 10u
 .param cload  = 25p
 .param vlow   = 1.5

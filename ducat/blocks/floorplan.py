@@ -90,7 +90,8 @@ class Rails:
         drawing = wiring.drawing
         middle = RAIL // 2
         wiring.wire("VSS", "met1", RAIL // 2, middle, self.width - RAIL // 2, middle, RAIL)
-        drawing.pin("VSS", "met1", self.vss)
+        quarter = self.width // 4 - self.width // 4 % drawing.kit.grid
+        drawing.pin("VSS", "met1", self.vss, kdb.Point(quarter, self.vss.center().y))
         line = self.vbias
         centre = line.center().y
         wiring.wire("VBIAS", "met2", BIAS_LINE // 2, centre, self.width - BIAS_LINE // 2, centre, BIAS_LINE)
@@ -100,7 +101,8 @@ class Rails:
             top = vdd_bottom + RAIL
             wiring.wire("VDD", "met1", RAIL // 2, vdd_bottom + middle, self.width - RAIL // 2, vdd_bottom + middle,
                         RAIL)
-            drawing.pin("VDD", "met1", kdb.Box(0, vdd_bottom, self.width, top))
+            drawing.pin("VDD", "met1", kdb.Box(0, vdd_bottom, self.width, top),
+                        kdb.Point(quarter, vdd_bottom + middle))
 
     def vss_strap(self, wiring: Wiring, x: int, bus: kdb.Box) -> None:
         """Third-metal strap from a source bus down to the VSS rail."""

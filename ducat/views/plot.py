@@ -88,6 +88,14 @@ def plot_gds(gds: Path, cell: str, png: Path, kit: str, width_px: int = 900) -> 
     height_px = max(1, round(width_px * box.height() / box.width()))
     top_index = top.cell_index()
 
+    # Only the top cell's labels are drawn; a block's subcells carry their
+    # own port names, which would crowd the plot.
+    for index in top.called_cells():
+        for layer in layout.layer_indexes():
+            texts = [shape for shape in layout.cell(index).shapes(layer).each() if shape.is_text()]
+            for shape in texts:
+                layout.cell(index).shapes(layer).erase(shape)
+
     # view
     view = lay.LayoutView()
     for name, value in (("background-color", BACKGROUND), ("text-color", TEXT),

@@ -7,7 +7,7 @@ JOBS    ?= 2
 BUILD   := build/$(KIT)
 CONFIGS := signoff/prims_sky130.toml signoff/prims_sg13g2.toml signoff/ota_sky130.toml
 
-.PHONY: all views test pytest ihp-rules guard-ring signoff pending tables
+.PHONY: all views test pytest ihp-rules guard-ring signoff pending tables plots
 
 all: views
 
@@ -18,6 +18,14 @@ all: views
 # from designs/ota_$(KIT).toml.
 views:
 	$(PYTHON) -m ducat views --kit $(KIT) --out $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Layout plots of the datasheets
+# ----------------------------------------------------------------------------
+# Not part of make test; the PNG files are committed under doc/.
+plots:
+	$(MAKE) --no-print-directory views KIT=sky130
+	$(PYTHON) -m ducat plot build/sky130/gds/ota.gds --cell ota --out doc/ota_sky130_layout.png --width 1000
 
 # ----------------------------------------------------------------------------
 # gm/ID tables

@@ -26,30 +26,32 @@ bias master                     5 units                   5 units
 tail                            7 units, 14 uA            7 units, 14 uA
 sink                            22 units, 44 uA           22 units, 44 uA
 driver                          300/1 um                  300/1 um
-Cc                              14 units of 18.4 um       16 units of 21.33 um
-                                cap_mim_m3_1, 9.63 pF     cap_cmim, 10.97 pF
+Cc                              12 units of 19.9 um       16 units of 21.33 um
+                                cap_mim_m3_1, 9.65 pF     cap_cmim, 10.97 pF
 Rz                              one 2.85 x 5.55 um        one 1.0 x 15.3 um rppd
                                 res_xhigh_po, 4001 ohm    segment, 4001 ohm
 layout allowance                1 pF at OUT, 0.3 pF at    1 pF at OUT, 0.3 pF at
                                 the first stage           the first stage
 ==============================  ========================  ========================
 
-The MiM units and the resistor segment are those of the primitive test cells cc_array and rz, so Cc
-and Rz are whole numbers of signed-off units. The SG13G2 Cc is the whole cc_array. On SG13G2 every
+The resistor segment is that of the primitive test cell rz, and on SG13G2 Cc is the whole cc_array.
+On SKY130 Cc was first 14 units of cc_array's 18.4 um. It became 12 units of 19.9 um, the largest
+side on the grid within capm.6's 20 um, because 3 by 4 units stand beside the driver in the OTA's
+layout where 2 by 7 made the cell 151 um tall (*Miller OTA on SKY130*, section 4). On SG13G2 every
 device splits into fingers of 10 um or less (the pair as 16 fingers of 6.25 um, as in pair_n). The
 Cc and Rz values are at tt and 27 C, from ``ducat.sizing.passives``.
 
 The least margin of each binding row over the eleven locked corners is listed in the next table, from
-``python -m ducat analyse designs/ota_<kit>.toml`` on fab4bcd. Every row holds with more than the
-10 % margin that the design was chosen for (81.4 dB, 660 kHz, 66 deg, 1.1 V/us, 60 uA and
-36.4 nV/rtHz), with the layout allowance of section 5.3 included.
+``python -m ducat analyse designs/ota_<kit>.toml`` (SKY130 on 90dd52c, SG13G2 on fab4bcd). Every row
+holds with more than the 10 % margin that the design was chosen for (81.4 dB, 660 kHz, 66 deg,
+1.1 V/us, 60 uA and 36.4 nV/rtHz), with the layout allowance of section 5.3 included.
 
 ==============  ==========  ======================  ======================
 Row             Limit       SKY130, least           SG13G2, least
 ==============  ==========  ======================  ======================
 dc_gain         >= 74 dB    99.1 dB, ff_hot         103.9 dB, ss_hot
-ugf             >= 600 kHz  1336 kHz, ss_hot        1385 kHz, ss_hot
-phase_margin    >= 60 deg   70.4 deg, ff_hot        72.3 deg, fs_hot
+ugf             >= 600 kHz  1335 kHz, ss_hot        1385 kHz, ss_hot
+phase_margin    >= 60 deg   70.5 deg, ff_hot        72.3 deg, fs_hot
 slew_rise       >= 1 V/us   1.29 V/us, ss_cold      1.16 V/us, ss_cold
 slew_fall       >= 1 V/us   1.15 V/us, ss_hot       1.16 V/us, ss_cold
 supply_current  <= 66 uA    58.18 uA, sf_hot        58.85 uA, ff_cold
@@ -311,33 +313,33 @@ simulated UGF, because p2 at 2.25 GBW pulls the crossing down, and the model's o
 ~~~~~~~~~~
 
 The analysis of ``designs/ota_sky130.toml`` at every locked corner, from ``python -m ducat analyse
-designs/ota_sky130.toml`` on fab4bcd, is listed below. ``PM p3`` includes the pole of Rz with C1.
+designs/ota_sky130.toml`` on 90dd52c, is listed below. ``PM p3`` includes the pole of Rz with C1.
 
     corner    gain dB   UGF kHz   GBW kHz   PM deg   PM p3   p2 kHz     z kHz  SR+ V/us  SR- V/us   IDD uA   vn nV  CM lo V  CM hi V   Rz ohm   Cc pF
-    tt          102.7      2000      2088     83.6    81.0     4458     -6260      1.45      1.15    58.13    22.1     1.00     2.67     4001    9.63
-    tt_cold     105.0      2755      2667     93.4    89.2     5340     -4645      1.45      1.15    58.12    17.8     1.05     2.71     4693    9.63
-    tt_hot       99.6      1479      1589     74.8    73.3     3560    -11515      1.45      1.15    58.16    28.3     0.93     2.61     3140    9.63
-    ss_cold     105.6      2675      2361    101.2    96.6     5316     -3429      1.29      1.15    58.11    17.9     1.08     2.69     5418   10.85
-    ss_hot      100.1      1336      1408     78.8    77.3     3550     -8069      1.29      1.15    58.15    28.4     0.96     2.59     3527   10.85
-    ff_cold     104.4      2916      3036     85.3    81.6     5364     -6597      1.65      1.15    58.13    17.8     1.03     2.72     3975    8.49
-    ff_hot       99.1      1647      1807     70.4    69.0     3571    -18191      1.65      1.15    58.16    28.3     0.90     2.63     2731    8.49
-    sf_cold     105.0      2687      2365    101.4    96.8     5320     -3412      1.29      1.15    58.14    17.9     0.99     2.56     5439   10.85
-    sf_hot       99.6      1340      1412     78.9    77.3     3554     -8000      1.29      1.15    58.18    28.3     0.87     2.47     3541   10.85
-    fs_cold     104.9      2896      3017     85.2    81.5     5362     -6635      1.65      1.15    58.10    17.9     1.11     2.85     3959    8.49
-    fs_hot       99.6      1643      1801     70.4    69.0     3573    -18362      1.65      1.15    58.14    28.4     0.99     2.76     2721    8.49
+    tt          102.7      1997      2085     83.6    81.0     4458     -6252      1.45      1.15    58.13    22.1     1.00     2.67     4001    9.65
+    tt_cold     105.0      2753      2663     93.4    89.3     5340     -4639      1.45      1.15    58.12    17.8     1.05     2.71     4693    9.65
+    tt_hot       99.6      1477      1586     74.8    73.3     3560    -11499      1.45      1.15    58.16    28.3     0.93     2.61     3140    9.65
+    ss_cold     105.6      2674      2360    101.3    96.6     5316     -3427      1.29      1.15    58.11    17.9     1.08     2.69     5418   10.86
+    ss_hot      100.1      1335      1407     78.8    77.3     3550     -8064      1.29      1.15    58.15    28.4     0.96     2.59     3527   10.86
+    ff_cold     104.4      2911      3029     85.4    81.7     5364     -6583      1.64      1.15    58.13    17.8     1.03     2.72     3975    8.51
+    ff_hot       99.1      1644      1803     70.5    69.0     3571    -18152      1.65      1.15    58.16    28.3     0.90     2.63     2731    8.51
+    sf_cold     105.0      2686      2364    101.4    96.8     5320     -3410      1.29      1.15    58.14    17.9     0.99     2.56     5439   10.86
+    sf_hot       99.6      1339      1411     78.9    77.3     3554     -7995      1.29      1.15    58.18    28.3     0.87     2.47     3541   10.86
+    fs_cold     104.9      2891      3010     85.3    81.6     5362     -6621      1.64      1.15    58.10    17.9     1.11     2.85     3959    8.51
+    fs_hot       99.6      1640      1797     70.5    69.0     3573    -18323      1.65      1.15    58.14    28.4     0.99     2.76     2721    8.51
 
     least margin of each binding row:
       dc_gain                99.109 at ff_hot   min 74  margin +33.9 %
-      ugf                1.3357e+06 at ss_hot   min 600000  margin +122.6 %
-      phase_margin           70.413 at ff_hot   min 60  margin +17.4 %
-      slew_rise              1.2878 at ss_cold  min 1  margin +28.8 %
+      ugf                 1.335e+06 at ss_hot   min 600000  margin +122.5 %
+      phase_margin           70.454 at ff_hot   min 60  margin +17.4 %
+      slew_rise               1.287 at ss_cold  min 1  margin +28.7 %
       slew_fall              1.1498 at ss_hot   min 1  margin +15.0 %
       supply_current         58.176 at sf_hot   max 66  margin +11.9 %
       noise_100k             28.395 at fs_hot   max 40  margin +29.0 %
-      gbw_hand_ratio        0.95783 at tt       min 0.75  margin +27.7 %
-      gbw_hand_ratio        0.95783 at tt       max 1.333  margin +28.1 %
+      gbw_hand_ratio        0.95804 at tt       min 0.75  margin +27.7 %
+      gbw_hand_ratio        0.95804 at tt       max 1.333  margin +28.1 %
 
-The Rz window at tt is 963 ohm (60 deg at ff_hot) to 8557 ohm (UGF at 1.333 GBW), each corner's Rz
+The Rz window at tt is 952 ohm (60 deg at ff_hot) to 8552 ohm (UGF at 1.333 GBW), each corner's Rz
 following the kit's terms, and the design's 4001 ohm lies well inside it. At tt the first stage gives
 666 V/V and the second 206 V/V, gm1 = 126 uS, gm6 = 734 uS and gm3/gm1 = 0.35. The pair contributes
 20.6 nV/rtHz and the load mirror 8.1 nV/rtHz of the 22.1 nV/rtHz at tt. The driver's VSG of 1.04 V
@@ -428,25 +430,26 @@ p2 with the zero cancelled, and Rz in whole segments at the middle of its window
 a pair of 34.7/2 um and 32.0 nV/rtHz, and on SG13G2 a pair of 264/2 um and a 15.8 um mirror unit. The
 chosen points differ from the first cut where a row needed more room than the cut's own steps give:
 the pair is set by the noise and by gm1 rather than by GBW alone, the current split keeps the budget
-at every corner, Cc is raised to whole test-cell arrays for the slew and the faults of section 6, and
+at every corner, Cc is raised for the slew and the faults of section 6, and
 the SG13G2 unit is kept to one finger of 4 um.
 
 6. Planted design faults
 ------------------------
 
 ``python -m ducat analyse designs/ota_<kit>.toml --faults`` evaluates each design fault at the
-corner with the least phase margin (row R6). The figures on fab4bcd are listed in the next table.
+corner with the least phase margin (row R6). The figures (SKY130 on 90dd52c, SG13G2 on fab4bcd) are
+listed in the next table.
 
 =====================================  =====================  =====================
 Fault at the least-margin corner       SKY130 (ff_hot)        SG13G2 (fs_hot)
 =====================================  =====================  =====================
-clean                                  70.41 deg, 99.11 dB    72.25 deg, 103.93 dB
-Cc halved (7 of 14, 8 of 16 units)     55.99 deg              56.91 deg
-sink at 14 of 22 units                 58.29 deg              60.88 deg
-sink at 13 of 22 units                 56.10 deg              58.82 deg
-sink at 11 of 22 units                 50.92 deg              54.03 deg
-driver at 0.50 of its width            67.19 deg              65.27 deg
-driver at 0.25 of its width            61.67 deg              56.35 deg
+clean                                  70.45 deg, 99.11 dB    72.25 deg, 103.93 dB
+Cc halved (6 of 12, 8 of 16 units)     56.04 deg              56.91 deg
+sink at 14 of 22 units                 58.33 deg              60.88 deg
+sink at 13 of 22 units                 56.14 deg              58.82 deg
+sink at 11 of 22 units                 50.96 deg              54.03 deg
+driver at 0.50 of its width            67.24 deg              65.27 deg
+driver at 0.25 of its width            61.72 deg              56.35 deg
 =====================================  =====================  =====================
 
 Cc halved fails the phase margin by 4.0 deg on SKY130 and 3.1 deg on SG13G2, so cc_halved is

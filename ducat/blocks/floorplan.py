@@ -90,8 +90,8 @@ class Rails:
         drawing = wiring.drawing
         middle = RAIL // 2
         wiring.wire("VSS", "met1", RAIL // 2, middle, self.width - RAIL // 2, middle, RAIL)
-        quarter = self.width // 4 - self.width // 4 % drawing.kit.grid
-        drawing.pin("VSS", "met1", self.vss, kdb.Point(quarter, self.vss.center().y))
+        eighth = self.width // 8 - self.width // 8 % drawing.kit.grid
+        drawing.pin("VSS", "met1", self.vss, kdb.Point(eighth, self.vss.center().y))
         line = self.vbias
         centre = line.center().y
         wiring.wire("VBIAS", "met2", BIAS_LINE // 2, centre, self.width - BIAS_LINE // 2, centre, BIAS_LINE)
@@ -102,7 +102,7 @@ class Rails:
             wiring.wire("VDD", "met1", RAIL // 2, vdd_bottom + middle, self.width - RAIL // 2, vdd_bottom + middle,
                         RAIL)
             drawing.pin("VDD", "met1", kdb.Box(0, vdd_bottom, self.width, top),
-                        kdb.Point(quarter, vdd_bottom + middle))
+                        kdb.Point(eighth, vdd_bottom + middle))
 
     def vss_strap(self, wiring: Wiring, x: int, bus: kdb.Box) -> None:
         """Third-metal strap from a source bus down to the VSS rail."""

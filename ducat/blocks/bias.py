@@ -75,4 +75,5 @@ class BiasMaster(Block):
 
         drawing.box("hvi", 0, 0, width, mirror.box.top)
         drawing.order_ports(self.ports())
+        drawing.wiring = wiring
         return drawing

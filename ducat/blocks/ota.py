@@ -178,6 +178,7 @@ class Ota(Block):
         # one thick-oxide marker over the whole cell
         drawing.box("hvi", 0, 0, width, vdd_bottom + RAIL)
         drawing.order_ports(self.ports())
+        drawing.wiring = wiring
         return drawing
 
     def _wire(self, wiring: Wiring, rails: Rails, placed: dict[str, Placed], axis: int, vdd_bottom: int) -> None:

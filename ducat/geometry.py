@@ -93,6 +93,7 @@ class Drawing:
         self.ports: list[str] = []
         self.pins: dict[str, list[tuple[str, kdb.Box]]] = {}
         self.devices: list[Device | Element] = []
+        self.wiring: object = None
         self._index: dict[tuple[str, str], int] = {}
 
     # layers

@@ -36,6 +36,9 @@ class Wiring:
     """
 
     def __init__(self, drawing: Drawing, current_ua: float) -> None:
+        if isinstance(current_ua, bool) or not isinstance(current_ua, (int, float)) \
+                or not math.isfinite(current_ua) or current_ua <= 0:
+            raise ValueError(f"block current must be a positive number of uA, got {current_ua!r}")
         self.drawing = drawing
         self.kit = drawing.kit
         self.rules = drawing.kit.routing_rules()
@@ -74,6 +77,8 @@ class Wiring:
 
     def via(self, net: str, below: str, above: str, x: int, y: int) -> None:
         """A stack of single cuts at (x, y) from one metal up to another, with square pads."""
+        for layer in (below, above):
+            self.rules.metal(layer)
         if self.order[below] >= self.order[above]:
             raise ValueError(f"a via stack at ({x}, {y}) must rise from {below}, not to {above}")
         names = list(self.rules.metals)

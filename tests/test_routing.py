@@ -51,10 +51,7 @@ def test_kit_without_routing_rules_is_refused():
         Wiring(Drawing(get_kit("sg13g2"), "wiring"), BLOCK_UA)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="Wiring takes any current_ua: a negative one draws, NaN and infinity "
-                          "fail later in math.ceil without naming the current")
-@pytest.mark.parametrize("current_ua", [-1.0, math.nan, math.inf])
+@pytest.mark.parametrize("current_ua", [-1.0, 0.0, math.nan, math.inf, "66", True])
 def test_garbled_current_is_refused(current_ua):
     with pytest.raises(ValueError, match="current"):
         wiring(current_ua)
@@ -134,9 +131,6 @@ def test_via_stack_must_rise(below, above):
         wiring().via("n", below, above, 0, 0)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="Wiring.via looks the metal up in its own order table and raises a bare "
-                          "KeyError instead of the ValueError that names it")
 def test_via_from_unknown_metal_is_refused():
     with pytest.raises(ValueError, match="met0 is not a routing metal"):
         wiring().via("n", "met0", "met2", 0, 0)

@@ -209,9 +209,11 @@ class Ota(Block):
         # OUT: driver drain down to the sink drain and on to the pin
         drain = driver.bus("D0", -1)
         sink = tail_sink.bus("D1", -1)
-        out_x = min(drain.right, sink.right) - 2 * um
+        # OUT drops 7 um inside the array's end, so the end keeps its VSS and
+        # VBIAS straps, or as near the driver's left end as it must
+        out_x = max(drain.left + 2 * um, min(drain.right - 2 * um, sink.right - 7 * um))
         out_x -= out_x % grid
-        if out_x < drain.left + 2 * um:
+        if out_x > sink.right - 1 * um:
             raise ValueError(f"the tail and sink array of {self.name} does not reach below the driver for OUT")
         wiring.via("OUT", "met2", "met3", out_x, drain.center().y)
         trunk = wiring.wire("OUT", "met3", out_x, drain.center().y, out_x, SIGNAL // 2, SIGNAL)

@@ -31,7 +31,7 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 79.400 0.000 79.900 1.000 ;
+        RECT 74.400 0.000 74.900 1.000 ;
     END
   END OUT
   PIN VBIAS
@@ -884,6 +884,7 @@ MACRO ota
       RECT 86.330 104.780 97.890 105.190 ;
     LAYER met2 ;
       RECT 4.405 0.815 4.775 1.185 ;
+      RECT 79.875 0.815 80.245 1.185 ;
       RECT 2.000 2.800 152.120 3.600 ;
       RECT 2.440 11.570 81.060 11.970 ;
       RECT 3.000 12.270 81.060 12.670 ;
@@ -934,22 +935,25 @@ MACRO ota
       RECT 29.640 109.335 30.010 109.705 ;
       RECT 54.640 109.335 55.010 109.705 ;
       RECT 66.225 109.335 66.595 109.705 ;
+      RECT 81.875 109.335 82.245 109.705 ;
     LAYER met3 ;
       RECT 4.340 0.750 4.840 14.120 ;
+      RECT 79.810 0.750 80.310 14.120 ;
       RECT 39.075 1.000 39.575 53.860 ;
       RECT 45.075 1.000 45.575 56.660 ;
-      RECT 79.400 1.000 79.900 35.850 ;
+      RECT 74.400 1.000 74.900 35.850 ;
       RECT 7.340 2.950 7.840 12.020 ;
       RECT 76.810 2.950 77.310 12.020 ;
       RECT 87.500 4.100 153.120 35.850 ;
       RECT 42.075 27.780 42.575 55.260 ;
-      RECT 79.400 35.850 153.120 36.350 ;
-      RECT 79.400 36.350 79.900 88.000 ;
+      RECT 74.400 35.850 153.120 36.350 ;
+      RECT 74.400 36.350 74.900 88.000 ;
       RECT 87.500 36.350 153.120 91.100 ;
       RECT 36.075 57.560 36.575 84.340 ;
       RECT 48.075 58.960 48.575 85.200 ;
       RECT 63.160 84.700 63.660 103.335 ;
       RECT 66.160 88.200 66.660 109.770 ;
+      RECT 81.810 88.200 82.310 109.770 ;
       RECT 91.865 95.290 92.355 95.780 ;
       RECT 29.575 98.700 30.075 109.770 ;
       RECT 54.575 98.700 55.075 109.770 ;

@@ -49,7 +49,7 @@ def write_blocks(kit: str, out: Path) -> list[str]:
         if get_kit(kit).routing is not None:
             drawing = block.draw()
             write_gds(drawing, out / "gds" / f"{block.name}.gds")
-            (out / "lef" / f"{block.name}.lef").write_text(lef_text(drawing))
+            (out / "lef" / f"{block.name}.lef").write_text(lef_text(drawing, block.pin_uses()))
     return [block.name for block in blocks]
 
 

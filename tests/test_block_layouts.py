@@ -10,7 +10,7 @@ import pytest
 
 from ducat.blocks import BiasMaster, Ota
 from ducat.checks import check_guard_ring
-from ducat.emit import write_gds
+from ducat.emit import lef_text, write_gds
 from ducat.geometry import Drawing
 from ducat.routing import Segment
 from ducat.sizing.design import Design, Size, load_design
@@ -187,3 +187,30 @@ def test_variant_draws(design):
     drawing = draw_ota(design)
     assert drawing.ports == PORTS
     assert drawing.bbox().p1 == kdb.Point(0, 0)
+
+
+# ----------------------------------------------------------------------------
+# LEF pin uses
+# ----------------------------------------------------------------------------
+def test_lef_gives_supplies_their_use():
+    ota = Ota(kit="sky130", design=DESIGN)
+    text = lef_text(draw_ota(DESIGN), ota.pin_uses())
+    for net, use in (("VDD", "POWER"), ("VSS", "GROUND"), ("OUT", "ANALOG")):
+        pin = text.split(f"  PIN {net}\n")[1].split(f"  END {net}")[0]
+        assert f"USE {use} ;" in pin
+
+
+@pytest.mark.parametrize("uses, message", [({"VCC": "POWER"}, "no port VCC"),
+                                           ({"VDD": "SUPPLY"}, "not a LEF pin use")])
+def test_lef_refuses_a_garbled_use(uses, message):
+    with pytest.raises(ValueError, match=message):
+        lef_text(draw_ota(DESIGN), uses)
+
+
+# Both ends of the tail and sink array keep a VSS and a VBIAS strap beside
+# the OUT strap, which crosses the array.
+def test_tail_sink_is_strapped_at_both_ends():
+    segments = draw_ota(DESIGN).wiring.segments
+    for net in ("VSS", "VBIAS"):
+        straps = [segment for segment in segments if segment.net == net and segment.layer == "met3"]
+        assert len(straps) == 2, net

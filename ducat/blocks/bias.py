@@ -28,6 +28,9 @@ class BiasMaster(Block):
     def ports(self) -> list[str]:
         return ["VBIAS", "VSS"]
 
+    def pin_uses(self) -> dict[str, str]:
+        return {"VBIAS": "ANALOG", "VSS": "GROUND"}
+
     def mirror(self) -> InterdigitatedMirror:
         finger = unit_finger(self.kit, self.design)
         units = self.design.mirror.master

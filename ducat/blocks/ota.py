@@ -33,6 +33,10 @@ class Ota(Block):
     def ports(self) -> list[str]:
         return ["INP", "INN", "OUT", "VBIAS", "VDD", "VSS"]
 
+    def pin_uses(self) -> dict[str, str]:
+        return {"INP": "ANALOG", "INN": "ANALOG", "OUT": "ANALOG", "VBIAS": "ANALOG", "VDD": "POWER",
+                "VSS": "GROUND"}
+
     # ------------------------------------------------------------------------
     # Children
     # ------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # ============================================================================
 from __future__ import annotations
 
+from typing import Mapping, Optional
+
 import klayout.db as kdb
 
 from ducat.geometry import Drawing
@@ -22,8 +24,17 @@ def _boxes(region: kdb.Region) -> list[kdb.Box]:
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
-def lef_text(drawing: Drawing) -> str:
-    """A CLASS BLOCK macro: pins on their metal, every other metal under OBS."""
+def lef_text(drawing: Drawing, uses: Optional[Mapping[str, str]] = None) -> str:
+    """A CLASS BLOCK macro: pins on their metal, every other metal under OBS.
+
+    uses gives a pin's LEF USE (ANALOG, POWER, GROUND); any other pin is a SIGNAL.
+    """
+    uses = dict(uses or {})
+    for net, use in uses.items():
+        if net not in drawing.ports:
+            raise ValueError(f"{drawing.name} has no port {net} to give USE {use}")
+        if use not in ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK"):
+            raise ValueError(f"USE {use} of {net} is not a LEF pin use")
     kit = drawing.kit
     dbu = kit.dbu_um
     size = drawing.bbox()
@@ -45,7 +56,7 @@ def lef_text(drawing: Drawing) -> str:
     # pins
     pinned: dict[str, kdb.Region] = {}
     for net in drawing.ports:
-        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
+        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {uses.get(net, 'SIGNAL')} ;", "    PORT"]
         by_layer: dict[str, list[kdb.Box]] = {}
         if not drawing.pins.get(net):
             raise ValueError(f"port {net} of {drawing.name} has no pin shape")

@@ -12,7 +12,7 @@ MACRO bias_master
   SIZE 40.730 BY 19.040 ;
   PIN VBIAS
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 2.800 2.000 3.600 ;
@@ -21,7 +21,7 @@ MACRO bias_master
   END VBIAS
   PIN VSS
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.000 0.000 40.730 2.000 ;

@@ -12,7 +12,7 @@ MACRO ota
   SIZE 154.120 BY 110.520 ;
   PIN INP
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 45.075 0.000 45.575 1.000 ;
@@ -20,7 +20,7 @@ MACRO ota
   END INP
   PIN INN
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 39.075 0.000 39.575 1.000 ;
@@ -28,7 +28,7 @@ MACRO ota
   END INN
   PIN OUT
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 74.400 0.000 74.900 1.000 ;
@@ -36,7 +36,7 @@ MACRO ota
   END OUT
   PIN VBIAS
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 0.000 2.800 2.000 3.600 ;
@@ -45,7 +45,7 @@ MACRO ota
   END VBIAS
   PIN VDD
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT 0.000 108.520 154.120 110.520 ;
@@ -53,7 +53,7 @@ MACRO ota
   END VDD
   PIN VSS
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.000 0.000 154.120 2.000 ;

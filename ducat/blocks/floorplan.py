@@ -12,7 +12,7 @@ from ducat.routing import Wiring
 
 __all__ = ["Placed", "Rails", "bridge", "centred"]
 
-# block rows, in nm
+# rails, gaps and wire widths, in nm
 RAIL = 2000
 BIAS_LINE = 800
 BIAS_SPACE = 800
@@ -46,8 +46,7 @@ class Placed:
 
     def ring(self, side: str, net: str = "B") -> kdb.Box:
         """One side of the child's first-metal ring."""
-        sides = [box for box in self.shapes(net, "met1")]
-        across = [box for box in sides if box.width() > box.height()]
+        across = [box for box in self.shapes(net, "met1") if box.width() > box.height()]
         if side == "bottom":
             return min(across, key=lambda box: box.bottom)
         if side == "top":

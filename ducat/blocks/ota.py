@@ -140,8 +140,9 @@ class Ota(Block):
     # The first stage stands on one vertical axis: tail and sink at the
     # bottom, the pair in its ring above them and the load mirror on top.
     # The driver stands to the right of the pair and load, Cc to the right
-    # of the driver with Rz above it.  Third metal runs vertically and
-    # fourth metal horizontally; second metal is the children's own.
+    # of the driver with Rz above it.  Over the children, whose first and
+    # second metal are their own, third metal runs vertically and fourth
+    # metal horizontally.
     def draw(self, current_ua: float = 66.0) -> Drawing:
         """The ota cell with its children as subcells, wired to the rails and pins."""
         spec = get_kit(self.kit)
@@ -213,8 +214,9 @@ class Ota(Block):
         # OUT: driver drain down to the sink drain and on to the pin
         drain = driver.bus("D0", -1)
         sink = tail_sink.bus("D1", -1)
-        # OUT drops 7 um inside the array's end, so the end keeps its VSS and
-        # VBIAS straps, or as near the driver's left end as it must
+        # OUT drops 7 um inside the array's end, which leaves room for that
+        # end's VSS and VBIAS straps; a narrower array takes it toward the
+        # driver's left end.
         out_x = max(drain.left + 2 * um, min(drain.right - 2 * um, sink.right - 7 * um))
         out_x -= out_x % grid
         if out_x > sink.right - 1 * um:

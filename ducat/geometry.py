@@ -144,14 +144,8 @@ class Drawing:
     # hierarchy
     def place(self, child: "Drawing", x: int, y: int) -> kdb.Instance:
         """Place a finished drawing as a subcell and bring its pins and devices up."""
-        if not (self.kit.on_grid(x) and self.kit.on_grid(y)):
-            raise ValueError(f"placement ({x}, {y}) of {child.name} is off the {self.kit.name} grid")
-        if self.layout.has_cell(child.name):
-            raise ValueError(f"{self.name} already holds a cell named {child.name}")
-        subcell = self.layout.create_cell(child.name)
-        subcell.copy_tree(child.cell)
-        shift = kdb.Trans(x, y)
-        instance = self.cell.insert(kdb.CellInstArray(subcell.cell_index(), shift))
+        instance = self.insert(child, x, y)
+        shift = instance.trans
         for net in child.ports:
             for layer, shape in child.pins.get(net, []):
                 self.pin(net, layer, shape.transformed(shift))
@@ -160,17 +154,15 @@ class Drawing:
             self.add_device(device.moved(shift, f"{child.name}_"))
         return instance
 
-    def insert(self, child: "Drawing", x: int, y: int) -> kdb.Box:
-        """Place a finished drawing as a subcell that keeps its own pins and
-        devices; return its box in this cell."""
+    def insert(self, child: "Drawing", x: int, y: int) -> kdb.Instance:
+        """Place a finished drawing as a subcell that keeps its own pins and devices."""
         if not (self.kit.on_grid(x) and self.kit.on_grid(y)):
             raise ValueError(f"placement ({x}, {y}) of {child.name} is off the {self.kit.name} grid")
         if self.layout.has_cell(child.name):
             raise ValueError(f"{self.name} already holds a cell named {child.name}")
         subcell = self.layout.create_cell(child.name)
         subcell.copy_tree(child.cell)
-        self.cell.insert(kdb.CellInstArray(subcell.cell_index(), kdb.Trans(x, y)))
-        return child.bbox().moved(x, y)
+        return self.cell.insert(kdb.CellInstArray(subcell.cell_index(), kdb.Trans(x, y)))
 
     # queries
     def region(self, layer: str) -> kdb.Region:

@@ -207,10 +207,16 @@ def test_lef_refuses_a_garbled_use(uses, message):
         lef_text(draw_ota(DESIGN), uses)
 
 
-# Both ends of the tail and sink array keep a VSS and a VBIAS strap beside
-# the OUT strap, which crosses the array.
-def test_tail_sink_is_strapped_at_both_ends():
-    segments = draw_ota(DESIGN).wiring.segments
-    for net in ("VSS", "VBIAS"):
-        straps = [segment for segment in segments if segment.net == net and segment.layer == "met3"]
-        assert len(straps) == 2, net
+# Both ends of the tail and sink array keep a VBIAS strap beside the OUT
+# strap, which crosses the array, and VSS reaches the sources beyond both
+# and every 6 um between them, but for the middle 10 um that the inputs
+# and the tail strap take.
+def test_tail_sink_is_strapped_across():
+    drawing = draw_ota(DESIGN)
+    vbias = segments(drawing, "VBIAS", "met3")
+    assert len(vbias) == 2
+    xs = sorted(segment.box.center().x for segment in segments(drawing, "VSS", "met3"))
+    span = [segment.box for segment in segments(drawing, "VBIAS", "met3")]
+    assert xs[0] < min(box.left for box in span) and xs[-1] > max(box.right for box in span)
+    gaps = sorted(right - left for left, right in zip(xs, xs[1:]))
+    assert gaps[-1] <= 6000 + 10000 and gaps[-2] <= 6000 + 2 * 2000, xs

@@ -72,8 +72,9 @@ class BiasMaster(Block):
         quarter -= quarter % spec.grid
         for x in (ring.left + quarter, ring.right - quarter):
             wiring.wire("VSS", "met1", x, rails.vss.center().y, x, ring.center().y, 1000)
-        rails.vss_strap(wiring, source.left + quarter, source)
-        rails.vss_strap(wiring, source.right - quarter, source)
+        sources = mirror.shapes("S", "met2")
+        rails.vss_strap(wiring, source.left + quarter, sources)
+        rails.vss_strap(wiring, source.right - quarter, sources)
         rails.vbias_strap(wiring, gate.left + 2 * quarter, gate)
 
         drawing.box("hvi", 0, 0, width, mirror.box.top)

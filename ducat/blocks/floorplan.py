@@ -10,7 +10,7 @@ import klayout.db as kdb
 from ducat.geometry import Drawing, snap_down
 from ducat.routing import Wiring
 
-__all__ = ["Placed", "Rails", "bridge", "centred"]
+__all__ = ["Placed", "Rails", "bridge", "centred", "tracks"]
 
 # rails, gaps and wire widths, in nm
 RAIL = 2000
@@ -59,6 +59,20 @@ def centred(axis: int, drawing: Drawing, grid: int) -> int:
     return axis - snap_down(drawing.bbox().width() // 2, grid)
 
 
+def tracks(left: int, right: int, pitch: int, taken: list[int], clearance: int, grid: int) -> list[int]:
+    """Positions from left to right at most pitch apart, each clearance or more from every taken one."""
+    found = []
+    x = left
+    while x <= right:
+        x -= x % grid
+        if all(abs(x - other) >= clearance for other in taken):
+            found.append(x)
+            x += pitch
+        else:
+            x += grid * max(1, clearance // (4 * grid))
+    return found
+
+
 def bridge(wiring: Wiring, net: str, x: int, lower: kdb.Box, upper: kdb.Box) -> None:
     """First-metal strap from the top of one ring side to the bottom of the one above."""
     wiring.wire(net, "met1", x, lower.center().y, x, upper.center().y, BRIDGE)
@@ -103,10 +117,12 @@ class Rails:
             drawing.pin("VDD", "met1", kdb.Box(0, vdd_bottom, self.width, top),
                         kdb.Point(eighth, vdd_bottom + middle))
 
-    def vss_strap(self, wiring: Wiring, x: int, bus: kdb.Box) -> None:
-        """Third-metal strap from a source bus down to the VSS rail."""
-        wiring.via("VSS", "met2", "met3", x, bus.center().y)
-        wiring.wire("VSS", "met3", x, bus.center().y, x, RAIL // 2, SIGNAL)
+    def vss_strap(self, wiring: Wiring, x: int, buses: list[kdb.Box]) -> None:
+        """Third-metal strap from source buses down to the VSS rail, with a cut on each bus."""
+        top = max(bus.center().y for bus in buses)
+        for bus in buses:
+            wiring.via("VSS", "met2", "met3", x, bus.center().y)
+        wiring.wire("VSS", "met3", x, top, x, RAIL // 2, SIGNAL)
         wiring.via("VSS", "met1", "met3", x, RAIL // 2)
 
     def vbias_strap(self, wiring: Wiring, x: int, bus: kdb.Box) -> None:

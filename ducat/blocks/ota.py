@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ducat.blocks.floorplan import GAP, MARGIN, RAIL, SIGNAL, Placed, Rails, bridge, centred
+from ducat.blocks.floorplan import GAP, MARGIN, RAIL, SIGNAL, Placed, Rails, bridge, centred, tracks
 from ducat.blocks.parts import (Block, Instance, block_netlist, cc_shape, naming, squarest, unit_finger,
                                 unit_split)
 from ducat.geometry import Drawing, snap_down, to_dbu
@@ -224,21 +224,28 @@ class Ota(Block):
         wiring.via("OUT", "met2", "met3", out_x, drain.center().y)
         trunk = wiring.wire("OUT", "met3", out_x, drain.center().y, out_x, SIGNAL // 2, SIGNAL)
         drawing.pin("OUT", "met3", kdb.Box(trunk.left, 0, trunk.right, 2 * SIGNAL))
-        wiring.via("OUT", "met2", "met3", out_x, sink.center().y)
         plate_y = (tail_sink.box.top + pair.box.bottom) // 2
         plate_y -= plate_y % grid
         wiring.wire("OUT", "met3", out_x, plate_y, cc.box.left + SIGNAL, plate_y, SIGNAL)
 
-        # tail and sink: sources to VSS and gates to VBIAS at both ends,
-        # wherever OUT leaves room
-        source = tail_sink.bus("S", 0)
+        # tail and sink: gates to VBIAS near both ends, and sources to VSS
+        # every 6 um through all four source buses, clear of the straps that
+        # cross the array
+        sources = tail_sink.shapes("S", "met2")
         gate = tail_sink.bus("G", 0)
-        left = max(source.left, gate.left)
-        right = min(source.right, gate.right)
-        for x, strap in ((left + 1 * um, rails.vss_strap), (left + 4 * um, rails.vbias_strap),
-                         (right - 4 * um, rails.vbias_strap), (right - 1 * um, rails.vss_strap)):
-            if abs(x - out_x) >= 2 * um:
-                strap(wiring, x, source if strap == rails.vss_strap else gate)
+        left = max(max(bus.left for bus in sources), gate.left)
+        right = min(min(bus.right for bus in sources), gate.right)
+        gates = [x for x in (left + 4 * um, right - 4 * um) if abs(x - out_x) >= 2 * um]
+        for x in gates:
+            rails.vbias_strap(wiring, x, gate)
+        crossing = [axis - 3 * um, axis, axis + 3 * um, out_x, *gates]
+        for x in tracks(left + 1 * um, right - 1 * um, 6 * um, crossing, 2 * um, grid):
+            rails.vss_strap(wiring, x, sources)
+        for bus in tail_sink.shapes("D1", "met2"):
+            if not bus.left + um <= out_x <= bus.right - um:
+                raise ValueError(f"OUT of {self.name} at x = {out_x * wiring.kit.dbu_um:g} um misses a sink "
+                                 f"drain bus")
+            wiring.via("OUT", "met2", "met3", out_x, bus.center().y)
 
         # pair sources to the tail
         self._strap(wiring, "tail", axis, pair.bus("S", 0), tail_sink.bus("D0", -1))
@@ -269,14 +276,10 @@ class Ota(Block):
         wiring.wire("first", "met4", riser, rz_first.y, rz_first.x, rz_first.y, SIGNAL)
         wiring.via("first", "met1", "met4", rz_first.x, rz_first.y)
 
-        # load and driver sources up to VDD, clear of the first riser and OUT
-        for x in (axis - 12500, axis + 12500):
-            self._up(wiring, x, load.bus("S", -1), rail_y)
-        source = driver.bus("S", -1)
-        for x in (riser + 3 * um, source.right - 1 * um):
-            x -= x % grid
-            if source.left + SIGNAL <= x and abs(x - out_x) >= 3 * um:
-                self._up(wiring, x, source, rail_y)
+        # load and driver sources up to VDD through all their source buses,
+        # clear of the first-stage straps, the first riser and OUT
+        self._up_tracks(wiring, load.shapes("S", "met2"), [axis - 6 * um, axis + 6 * um], rail_y)
+        self._up_tracks(wiring, driver.shapes("S", "met2"), [riser, out_x], rail_y)
 
         # comp: Rz down to the Cc top-plate bus
         rz_comp = rz.shapes("A", "met1")[0].center()
@@ -292,8 +295,14 @@ class Ota(Block):
         wiring.wire(net, "met3", x, lower.center().y, x, upper.center().y, SIGNAL)
 
     @staticmethod
-    def _up(wiring: Wiring, x: int, bus: kdb.Box, rail_y: int) -> None:
-        """Third-metal strap from a source bus up to the VDD rail."""
-        wiring.via("VDD", "met2", "met3", x, bus.center().y)
-        wiring.wire("VDD", "met3", x, bus.center().y, x, rail_y, SIGNAL)
-        wiring.via("VDD", "met1", "met3", x, rail_y)
+    def _up_tracks(wiring: Wiring, buses: list[kdb.Box], crossing: list[int], rail_y: int) -> None:
+        """Third-metal straps every 6 um from source buses up to the VDD rail, with a cut on each bus."""
+        um = 1000
+        left = max(bus.left for bus in buses) + 1 * um
+        right = min(bus.right for bus in buses) - 1 * um
+        bottom = min(bus.center().y for bus in buses)
+        for x in tracks(left, right, 6 * um, crossing, 3 * um, wiring.kit.grid):
+            for bus in buses:
+                wiring.via("VDD", "met2", "met3", x, bus.center().y)
+            wiring.wire("VDD", "met3", x, bottom, x, rail_y, SIGNAL)
+            wiring.via("VDD", "met1", "met3", x, rail_y)

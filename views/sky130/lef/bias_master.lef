@@ -125,8 +125,8 @@ MACRO bias_master
       RECT 2.440 12.970 37.700 13.370 ;
       RECT 3.030 13.670 38.290 14.070 ;
     LAYER met3 ;
-      RECT 11.595 0.750 12.095 12.720 ;
-      RECT 29.225 0.750 29.725 12.720 ;
+      RECT 11.595 0.750 12.095 14.120 ;
+      RECT 29.225 0.750 29.725 14.120 ;
       RECT 19.820 2.950 20.320 12.020 ;
   END
 END bias_master

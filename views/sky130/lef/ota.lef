@@ -884,7 +884,17 @@ MACRO ota
       RECT 86.330 104.780 97.890 105.190 ;
     LAYER met2 ;
       RECT 4.405 0.815 4.775 1.185 ;
-      RECT 79.875 0.815 80.245 1.185 ;
+      RECT 10.405 0.815 10.775 1.185 ;
+      RECT 16.405 0.815 16.775 1.185 ;
+      RECT 22.405 0.815 22.775 1.185 ;
+      RECT 28.405 0.815 28.775 1.185 ;
+      RECT 34.405 0.815 34.775 1.185 ;
+      RECT 47.405 0.815 47.775 1.185 ;
+      RECT 53.405 0.815 53.775 1.185 ;
+      RECT 59.405 0.815 59.775 1.185 ;
+      RECT 65.405 0.815 65.775 1.185 ;
+      RECT 71.405 0.815 71.775 1.185 ;
+      RECT 78.905 0.815 79.275 1.185 ;
       RECT 2.000 2.800 152.120 3.600 ;
       RECT 2.440 11.570 81.060 11.970 ;
       RECT 3.000 12.270 81.060 12.670 ;
@@ -932,13 +942,24 @@ MACRO ota
       RECT 28.680 98.050 55.970 98.450 ;
       RECT 29.270 98.750 56.530 99.150 ;
       RECT 91.925 102.900 92.295 103.270 ;
-      RECT 29.640 109.335 30.010 109.705 ;
-      RECT 54.640 109.335 55.010 109.705 ;
-      RECT 66.225 109.335 66.595 109.705 ;
-      RECT 81.875 109.335 82.245 109.705 ;
+      RECT 30.085 109.335 30.455 109.705 ;
+      RECT 39.835 109.335 40.205 109.705 ;
+      RECT 51.835 109.335 52.205 109.705 ;
+      RECT 66.625 109.335 66.995 109.705 ;
+      RECT 77.875 109.335 78.245 109.705 ;
     LAYER met3 ;
-      RECT 4.340 0.750 4.840 14.120 ;
-      RECT 79.810 0.750 80.310 14.120 ;
+      RECT 4.340 0.750 4.840 29.680 ;
+      RECT 10.340 0.750 10.840 29.680 ;
+      RECT 16.340 0.750 16.840 29.680 ;
+      RECT 22.340 0.750 22.840 29.680 ;
+      RECT 28.340 0.750 28.840 29.680 ;
+      RECT 34.340 0.750 34.840 29.680 ;
+      RECT 47.340 0.750 47.840 29.680 ;
+      RECT 53.340 0.750 53.840 29.680 ;
+      RECT 59.340 0.750 59.840 29.680 ;
+      RECT 65.340 0.750 65.840 29.680 ;
+      RECT 71.340 0.750 71.840 29.680 ;
+      RECT 78.840 0.750 79.340 29.680 ;
       RECT 39.075 1.000 39.575 53.860 ;
       RECT 45.075 1.000 45.575 56.660 ;
       RECT 74.400 1.000 74.900 35.850 ;
@@ -952,11 +973,12 @@ MACRO ota
       RECT 36.075 57.560 36.575 84.340 ;
       RECT 48.075 58.960 48.575 85.200 ;
       RECT 63.160 84.700 63.660 103.335 ;
-      RECT 66.160 88.200 66.660 109.770 ;
-      RECT 81.810 88.200 82.310 109.770 ;
+      RECT 30.020 85.240 30.520 109.770 ;
+      RECT 39.770 85.240 40.270 109.770 ;
+      RECT 51.770 85.240 52.270 109.770 ;
+      RECT 66.560 86.100 67.060 109.770 ;
+      RECT 77.810 86.100 78.310 109.770 ;
       RECT 91.865 95.290 92.355 95.780 ;
-      RECT 29.575 98.700 30.075 109.770 ;
-      RECT 54.575 98.700 55.075 109.770 ;
       RECT 91.865 102.840 92.355 103.330 ;
     LAYER met4 ;
       RECT 98.565 4.840 99.295 90.360 ;

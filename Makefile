@@ -25,7 +25,7 @@ views:
 # Not part of make test; the PNG files are committed under doc/.
 plots:
 	$(MAKE) --no-print-directory views KIT=sky130
-	$(PYTHON) -m ducat plot build/sky130/gds/ota.gds --cell ota --out doc/ota_sky130_layout.png --width 1000
+	$(PYTHON) -m ducat plot build/sky130/gds/ota.gds --cell ota --out doc/ota_sky130_layout.png --width 1400
 
 # ----------------------------------------------------------------------------
 # gm/ID tables

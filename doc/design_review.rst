@@ -13,8 +13,8 @@ run that covers it.
 ------------------------------------
 
 The findings R1 to R12 of *Design review of the architecture*, section 2, are listed in the next
-table. The project has completed step 6 of the order of work (*ducat-cells architecture*, section
-11), so R1 to R5 and R12 are covered on the SKY130 schematic, and R6, R7, R9, R10 and R11 in part.
+table. The project has completed step 7 of the order of work (*ducat-cells architecture*, section
+11), so R1 to R6 and R12 are covered on SKY130's extraction, and R7, R9, R10 and R11 in part.
 Every other row names the step that will add its test or run.
 
 .. list-table::
@@ -74,10 +74,12 @@ Every other row names the step that will add its test or run.
        carries a ``build`` line that rebuilds its copy. The SG13G2 views and the klayout-pex
        netlists join ``make test`` with step 4 and step 8, and stay on signoff/pending until then.
      - ``make test``, which runs ``make views KIT=sky130``, ``make views KIT=sg13g2`` and ``make pex
-       KIT=sg13g2`` before pytest and then ``signoff run`` on signoff/prims_sky130.toml and
-       signoff/prims_sg13g2.toml. Every fault carries ``build = "make views KIT=sky130"`` on SKY130
-       and ``build = "make views pex KIT=sg13g2"`` on SG13G2, so its copy is rebuilt and
-       re-extracted.
+       KIT=sg13g2`` before pytest and then ``signoff run`` on signoff/prims_sky130.toml,
+       signoff/prims_sg13g2.toml and signoff/ota_sky130.toml. Every fault carries ``build = "make
+       views KIT=sky130"`` on SKY130 and ``build = "make views pex KIT=sg13g2"`` on SG13G2, so its
+       copy is rebuilt and re-extracted. The OTA's cc_halved and sink_narrowed patch only
+       designs/ota_sky130.toml, and their rebuilt copies gave 48.3 deg and 48.5 deg on the copy's
+       extraction (*Miller OTA on SKY130*, section 7).
    * - R5
      - The specification names five planted faults and the plan listed four. The cut in the mirror
        spacing, which must fail DRC, was missing.
@@ -87,8 +89,9 @@ Every other row names the step that will add its test or run.
      - Fault mirror_spacing_cut in signoff/prims_sky130.toml and signoff/prims_sg13g2.toml (patch
        tests/faults/mirror_spacing_cut.patch, must fail drc), run by both sign-offs in CI. The patch
        shortens the second pitch of every MOS row by one grid step, so mirror_n, mirror_p and pair_n
-       break licon.11 on SKY130 and Cnt.f on SG13G2. It is added again with the OTA layout in
-       step 7.
+       break licon.11 on SKY130 and Cnt.f on SG13G2. Fault mirror_spacing_cut in
+       signoff/ota_sky130.toml (tests/faults/ota_mirror_spacing_cut.patch) shortens the second pitch
+       of the first row of ota_tail_sink by 5 nm, and drc:ota/licon.11 catches it in 12 places.
    * - R6
      - A two-node model of the planned sizing gave 70.3 deg clean and 65.3 deg with the driver width
        halved (2.2 dB less gain, every row passing). Halving Cc gave 58.8 deg, caught by only
@@ -104,7 +107,9 @@ Every other row names the step that will add its test or run.
        design points Cc halved gives 56.0 deg (SKY130, ff_hot) and 56.9 deg (SG13G2, fs_hot), and
        the sink fails the margin at 14 of 22 units (SKY130) and 13 of 22 (SG13G2). The driver must
        fall to 0.21 and 0.32 of its width. tests/test_miller.py covers the crossing counts.
-       Steps 7 and 8: faults cc_halved and sink_narrowed in the OTA configurations of each kit.
+       Faults cc_halved (6 of 12 units) and sink_narrowed (11 of 22 units) in
+       signoff/ota_sky130.toml, caught by spec:phase_margin at 48.3 deg (fs_hot) and 48.5 deg
+       (ff_hot) on Magic's extraction. Step 8: the same faults on SG13G2.
    * - R7
      - At fs (fast pair, slow driver) with low passives the model gave 63.3 deg, against 65.2 deg at
        fs with typical passives and 68.6 deg at ff with low. The first lock paired low passives
@@ -112,9 +117,9 @@ Every other row names the step that will add its test or run.
      - medium
      - The locked corners pair fs with low passives and sf with high. A crossing study outside CI
        runs the other passive pairings and the 3.0 V and 3.6 V supply ends.
-     - In part. Every OTA testbench runs at the locked fs and sf corners on the SKY130 schematic,
-       where fs_hot gives the least gain (95.5 dB) and sf_hot the least rejection. Step 9:
-       crossing study outside CI.
+     - In part. Every OTA testbench runs at the locked fs and sf corners on SKY130's extraction,
+       where fs_hot gives the least gain (95.5 dB) and the least probe margin (67.7 deg, with ff_hot
+       at 67.7 deg as well) and sf_hot the least rejection. Step 9: crossing study outside CI.
    * - R8
      - The requirement asks for LVS with KLayout on SG13G2, and the plan runs only the command's
        Magic and netgen.
@@ -305,8 +310,11 @@ R22 are covered by the sizing step.
      - The layout step may close with escaped faults, each listed with its figure, and with rows
        out of reach after three recorded attempts. Among designs with the full margin the sizing
        step prefers one whose faults are caught.
-     - In part. The design points were chosen among those with 10 % margin on every binding row
-       for a Cc-halved margin under 60 deg (doc/sizing.rst, section 6). Step 7: the OTA faults.
+     - The design points were chosen among those with 10 % margin on every binding row for a
+       Cc-halved margin under 60 deg (*Hand sizing of the Miller OTA*, section 6). The SKY130
+       layout step closed under this rule with no escaped fault and no row out of reach:
+       ``signoff run signoff/ota_sky130.toml`` gives SIGNOFF PASS with all five faults caught
+       (*Miller OTA on SKY130*, section 7). Step 8: the same on SG13G2.
    * - R19
      - The SG13G2 primitives' testbenches ran about 20 times slower on klayout-pex netlists than on
        SKY130's, so ota_sg13g2 projected to about 60 minutes and CI to about 77 minutes.
@@ -317,10 +325,12 @@ R22 are covered by the sizing step.
      - In part. The mismatch rows of both primitive configurations run
        ``benches/prims/pair_offset.sp`` and ``benches/prims/mirror_ratio.sp`` (issue 12), which
        took the SG13G2 sign-off from 570 s to 211 s and the clean-clone CI run to 366 s. The
-       SKY130 OTA signs off on its schematic in 74 s. The SG13G2 testbenches were timed on the
-       schematic at tt, ss_cold and ff_hot, and one primitive bench on klayout-pex against the
-       schematic (21 times slower for pair_n, 4.5 times for the mirrors), and the README sets the
-       budgets from them. Step 8: ota_sg13g2 within its budget.
+       SKY130 OTA signs off on Magic's extraction with its five faults in 158 s with ``taskset -c
+       0,1`` (3512899), against its budget of 8 minutes, and the clean-clone CI run of 3512899 took
+       594 s. The SG13G2 testbenches were timed on the schematic at tt, ss_cold and ff_hot, and one
+       primitive bench on klayout-pex against the schematic (21 times slower for pair_n, 4.5 times
+       for the mirrors), and the README sets the budgets from them. Step 8: ota_sg13g2 within its
+       budget.
    * - R20
      - The kit's res_xhigh_po body coefficient takes Rz from 4.0 to about 3.0 kOhm at 125 C, but
        ngspice drops it, so at ff_hot the scratch OTA gave 79.5 deg at 4.0 kOhm against 74.5 deg at
@@ -331,10 +341,10 @@ R22 are covered by the sizing step.
        its modelled hot and cold values.
      - ``ducat.sizing.passives.poly_resistance``, used by ``analyse`` at every corner:
        tests/test_miller.py checks Rz at every locked corner and the fall to 0.785 of the 27 C
-       value at 125 C. The SKY130 design point keeps 70.4 deg at ff_hot with Rz at 2731 ohm
-       (doc/sizing.rst, section 5). The ac testbench ran outside CI with Rz at its modelled value:
-       66.0 deg at ff_hot and 66.1 deg at fs_hot, against 69.3 and 69.4 deg in the sign-off
-       (*Miller OTA on SKY130*, section 4).
+       value at 125 C. The SKY130 design point keeps 70.5 deg at ff_hot with Rz at 2731 ohm
+       (*Hand sizing of the Miller OTA*, section 5). The ac testbench ran outside CI with Rz at
+       its modelled value: 64.70 deg at ff_hot and 64.71 deg at fs_hot on Magic's extraction,
+       against 67.97 and 67.98 deg in the sign-off of 3512899 (*Miller OTA on SKY130*, section 8).
    * - R21
      - Open loop at Vdm = 0, IDD stays at 59.86 uA to 60.08 uA from 1.65 V to 3.0 V, so the
        supply-current method gives no upper edge, and a failed measure would void the dc run and
@@ -355,3 +365,67 @@ R22 are covered by the sizing step.
        form.
      - tests/test_miller.py: a kit's file with [currents] or with tail or sink in [devices] is
        refused, and 11 of 22 sink units halve I7 and cut gm6 by more than 30 % on both kits.
+
+5. Findings of the OTA layout step on SKY130
+--------------------------------------------
+
+The findings of the layout step itself are listed in the next table. Each was found while the OTA
+was signed off on Magic's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - On the extracted OTA, ngspice's gmin stepping drove the body expression of res_xhigh_po out
+       of range ("out of range for ^") in the dc deck at sf_hot and in two offset samples. The
+       operating point converged afterwards, but the error line voided the runs, and with them the
+       supply-current row. It needs the sign-off's ``ngbehavior=hsa``.
+     - high
+     - Every OTA testbench sets ``.option gminsteps=0``, so an operating point that Newton does
+       not reach goes to source stepping.
+     - ``signoff run signoff/ota_sky130.toml``: no run is void at any corner or sample, and none
+       takes ngspice's transient operating point (*Miller OTA on SKY130*, section 3).
+   * - L2
+     - The dc deck counts a Vcm point whose search does not settle as outside the common-mode range.
+       icmr_lo_v read 0.60 V at ss_hot on the extraction against 0.46 V on the schematic, and
+       icmr_hi_v 2.25 V at sf_hot on the schematic against 2.83 V on the extraction, which has the
+       same dc circuit.
+     - low
+     - Not fixed in this step. Both rows are stretch rows and gate nothing. The row
+       ducat:bench:ota_dc_edges on signoff/pending keeps it open.
+     - Not yet covered.
+   * - L3
+     - With Cc as 2 by 7 units of 18.4 um beside the first stage, the OTA was 128.9 by 150.7 um
+       (19429 um2) and the stack of pair, load and driver left 26 um of empty width on each side.
+     - low
+     - Cc became 12 units of 19.9 um in 3 by 4, beside the driver, with no dummy ring, and the
+       driver moved beside the pair and load: 154.1 by 110.5 um (17033 um2).
+     - *Hand sizing of the Miller OTA*, section 1, and *Miller OTA on SKY130*, section 2.
+   * - L4
+     - OUT first dropped to the sink's drain 2 um inside the tail and sink array's end, where it
+       left no room for that end's VSS and VBIAS straps, so the array's sources reached VSS from one
+       end only.
+     - low
+     - OUT drops 7 um inside the array's end, so both ends keep their straps, and a narrower array
+       (the sink_narrowed fault) moves OUT toward the driver's left end.
+     - tests/test_block_layouts.py draws the design and both design faults, and finds VSS straps
+       beyond both VBIAS straps.
+   * - L5
+     - Magic's extraction with wire resistance, run outside CI on 3512899, put the tail and sink
+       sources 61 ohm to 123 ohm from the VSS pin, against 40 ohm to 74 ohm in the bias master,
+       and the IR drop cut the supply current by 2 % (58.54 to 57.34 uA at ff_hot), the UGF by
+       2.3 % and SR- by 2.0 %. The sign-off extracts capacitance only and could not show it.
+     - medium
+     - The sources of the tail and sink, the load and the driver are strapped every 6 um with a
+       cut on every source bus. The sign-off stays on capacitance only, because resistance made
+       each testbench run about ten times slower.
+     - One run with ``parasitics = "rc"`` outside CI on 64d9eb8: 58.58 uA at ff_hot, and PM, UGF
+       and SR- within 1 % of the sign-off (*Miller OTA on SKY130*, section 5).
+       tests/test_block_layouts.py checks the VSS straps across the array.
+

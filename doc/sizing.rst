@@ -37,7 +37,7 @@ layout allowance                1 pF at OUT, 0.3 pF at    1 pF at OUT, 0.3 pF at
 The resistor segment is that of the primitive test cell rz, and on SG13G2 Cc is the whole cc_array.
 On SKY130 Cc was first 14 units of cc_array's 18.4 um. It became 12 units of 19.9 um, the largest
 side on the grid within capm.6's 20 um, because 3 by 4 units stand beside the driver in the OTA's
-layout where 2 by 7 made the cell 151 um tall (*Miller OTA on SKY130*, section 4). On SG13G2 every
+layout where 2 by 7 made the cell 151 um tall (*Miller OTA on SKY130*, section 2). On SG13G2 every
 device splits into fingers of 10 um or less (the pair as 16 fingers of 6.25 um, as in pair_n). The
 Cc and Rz values are at tt and 27 C, from ``ducat.sizing.passives``.
 

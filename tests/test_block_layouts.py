@@ -10,6 +10,7 @@ import pytest
 
 from ducat.blocks import BiasMaster, Ota
 from ducat.checks import check_guard_ring
+from ducat.blocks.floorplan import tracks
 from ducat.emit import lef_text, write_gds
 from ducat.geometry import Drawing
 from ducat.routing import Segment
@@ -220,3 +221,16 @@ def test_tail_sink_is_strapped_across():
     assert xs[0] < min(box.left for box in span) and xs[-1] > max(box.right for box in span)
     gaps = sorted(right - left for left, right in zip(xs, xs[1:]))
     assert gaps[-1] <= 6000 + 10000 and gaps[-2] <= 6000 + 2 * 2000, xs
+
+
+# ----------------------------------------------------------------------------
+# Strap tracks
+# ----------------------------------------------------------------------------
+def test_tracks_keep_pitch_and_clearance():
+    found = tracks(0, 20000, 6000, [12000], 2000, 5)
+    assert found == [0, 6000, 14000, 20000]
+    assert all(abs(x - 12000) >= 2000 for x in found)
+
+
+def test_tracks_on_a_taken_start_move_right():
+    assert tracks(0, 5000, 6000, [0], 2000, 5)[0] == 2000

@@ -20,10 +20,10 @@ simulated after extraction at three corners, on Magic's extraction on SKY130 and
 on SG13G2. The sizing module holds gm/ID tables of the four MOS devices at every locked corner and
 the Miller OTA's design equations, and gives the OTA's design point on each kit
 (designs/ota_sky130.toml, designs/ota_sg13g2.toml). The OTA and its bias master are assembled
-from the primitives, and on SKY130 every binding row of its specification holds on the schematic at
-all eleven locked corners, measured by the project's seven testbenches in benches/ota/ (datasheet
-*Miller OTA on SKY130*). Everything else of the specification is listed in
-signoff/pending.
+from the primitives. On SKY130 both are laid out whole from the same primitive objects, and every
+row of the OTA's specification holds on Magic's extraction at all eleven locked corners, measured by
+the project's seven testbenches in benches/ota/, with its five planted faults caught (datasheet
+*Miller OTA on SKY130*). Everything else of the specification is listed in signoff/pending.
 
 ## 1. Set-up on a fresh machine
 
@@ -31,8 +31,8 @@ Two commands set up and exercise a fresh machine. Both run from the repository's
 
 | Command     | What it does                                                                                   |
 |-------------|------------------------------------------------------------------------------------------------|
-| `make`      | Main job: writes every view (GDS, SPICE, LEF) of the primitive test cells on SKY130 and the SPICE netlists of `ota` and `bias_master` into build/sky130. Their GDS and LEF join it with the OTA layout. |
-| `make test` | Builds the views of both kits and the klayout-pex netlists of SG13G2, runs pytest and the IHP rule script, runs `signoff run` on signoff/prims_sky130.toml, signoff/prims_sg13g2.toml and signoff/ota_sky130.toml (the OTA on its schematic until its layout), and prints signoff/pending. |
+| `make`      | Main job: writes every view (GDS, SPICE, LEF) of the primitive test cells and of `ota` and `bias_master` on SKY130 into build/sky130. |
+| `make test` | Builds the views of both kits and the klayout-pex netlists of SG13G2, runs pytest, the IHP rule script and the guard-ring check on the OTA's GDS, runs `signoff run` on signoff/prims_sky130.toml, signoff/prims_sg13g2.toml and signoff/ota_sky130.toml (the OTA on Magic's extraction), and prints signoff/pending. |
 
 `.ci/run` installs the system tools that are missing and the Python packages, then calls `make test`.
 It also installs python3-venv with apt where no Python of 3.12 or later with venv is found. It needs
@@ -112,7 +112,10 @@ net surrounds it.
 ```
 python -m ducat check guard-ring build/sky130/gds/pair_n.gds --cell pair_n --enclose pair_n_core --net B
 python -m ducat check guard-ring build/sg13g2/gds/pair_n.gds --cell pair_n --enclose pair_n_core --net B --kit sg13g2
+python -m ducat check guard-ring build/sky130/gds/ota.gds --cell ota --enclose ota_pair_core --net VSS
 ```
+
+The SKY130 sign-off does not run the check, so `make guard-ring` runs the last line in `make test`.
 
 The IHP rule script measures LU.b (every part of an N+ area outside a well within 20 um of a
 substrate tie) and the wide-metal spacing rules (M1.e, M1.f, Mn.e and Mn.f on Metal2 to Metal5,
@@ -146,7 +149,7 @@ of the W/L given.
 | `ota_pair`           | p+ ring on VSS around `ota_pair_core` | 4 units a side of 12.5/2 um    | 8 units a side of 6.25/2 um    |
 | `ota_load`           | PMOS mirror, diode on the INN side    | 4 + 4 units of 2/4 um, 4 rows  | 4 + 4 units of 2/4 um, 4 rows  |
 | `ota_driver`         | PMOS mirror of one group, no diode    | 12 units of 12.5/1 um, 2 rows  | 15 units of 10/1 um, 2 rows    |
-| `ota_cc`             | MiM array in a dummy ring             | 2 x 7 units of 18.4 um         | 4 x 4 units of 21.33 um        |
+| `ota_cc`             | MiM array, no dummy units             | 3 x 4 units of 19.9 um         | 4 x 4 units of 21.33 um        |
 | `ota_rz`             | poly resistor                         | 1 segment of 2.85 x 5.55 um    | 1 segment of 1 x 15.3 um       |
 | `bias_master_mirror` | diode-connected NMOS mirror           | 5 units of 2/4 um, 2 rows      | 5 units of 2/4 um, 2 rows      |
 
@@ -154,6 +157,15 @@ A width is split into the fewest units whose fingers lie on the grid and within 
 (the pair test cell's finger) or 10 um on SG13G2 (the PCell limit). Each mirror takes the row count
 that draws it nearest a square, short of the latch-up reach of its ring, and leaves out a count
 whose filler units would make up a whole row. Cc's bottom plate is on OUT.
+
+On SKY130 `draw()` gives each block's layout, and `make views KIT=sky130` writes ota.gds,
+bias_master.gds and their LEF beside the netlists. The children are placed as subcells and wired in
+`ducat/blocks/floorplan.py` and `ducat/routing.py`: straight third metal vertically and fourth metal
+horizontally, single cuts from the kit's rule table, and every wire held to the block's 66 uA at the
+kit's DC current density. VSS and the VBIAS line run along the bottom edge of both cells at the same
+heights, and VDD along the top of the ota, so ota cells placed in a row beside a bias master join
+them by abutment. `make plots` writes the plot of the ota in the datasheet with `python -m ducat
+plot`. On SG13G2 the blocks are netlists only until step 8.
 
 ## 4. Hand sizing
 
@@ -194,23 +206,22 @@ row ducat:pex:kpex_rppd of signoff/pending holds the figures.
 
 The wall times below were measured on 2026-12-25 with each run held to two cores by `taskset`. The
 two primitive sign-offs are those of 53c3fa2, run beside the same runs of 93578db on two other cores,
-and their configurations have not changed since. The OTA sign-off is that of 5c705b0. The clean-clone
-CI run and the pytest time within it are those of 67fbc95. The rule script and klayout-pex were timed
-on 7bebd87 and have not changed since. The views were timed again once they included the netlists of
-`ota` and `bias_master`.
+and their configurations have not changed since. The OTA sign-off on Magic's extraction is that of
+64d9eb8, and the views and the clean-clone CI run with the pytest time within it are those of
+3512899. The rule script and klayout-pex were timed on 7bebd87 and have not changed since.
 
 | Run                                             | Wall time |
 |-------------------------------------------------|-----------|
-| `make views KIT=sky130`                         | 1.0 s     |
+| `make views KIT=sky130`                         | 1.5 s     |
 | `make views KIT=sg13g2`                         | 0.8 s     |
 | `make ihp-rules`                                | 1.9 s     |
 | klayout-pex venv, built once by `make pex`      | 17 s      |
 | `make pex KIT=sg13g2`, venv present             | 70 s      |
 | `signoff run signoff/prims_sky130.toml`         | 27 s      |
 | `signoff run signoff/prims_sg13g2.toml`         | 211 s     |
-| `signoff run signoff/ota_sky130.toml`           | 74 s      |
-| `python3 -m pytest -q tests`                    | 129 s     |
-| `.ci/run` on a clean clone, with an empty HOME  | 480 s     |
+| `signoff run signoff/ota_sky130.toml`           | 171 s     |
+| `python3 -m pytest -q tests`                    | 158 s     |
+| `.ci/run` on a clean clone, with an empty HOME  | 594 s     |
 
 The mismatch rows of both primitive configurations run one-op decks (`benches/prims/pair_offset.sp`
 and `benches/prims/mirror_ratio.sp`), so a sample no longer carries the ac analysis and the extra
@@ -220,21 +231,23 @@ faults, whose copies are extracted again.
 
 CI must end within 60 minutes on two cores, and the plan holds it within 45. The configurations still
 to come are given the budgets in the next table, which the closing measurement of each step checks.
-The first part is the rest of the 480 s of the CI run of 67fbc95 once the three sign-offs are taken
+The first part is the rest of the 594 s of the CI run of 3512899 once the three sign-offs are taken
 out.
 
 | Part of `.ci/run`                                    | Now             | Plan   |
 |------------------------------------------------------|-----------------|--------|
-| install, views, klayout-pex, pytest, IHP rule script | about 168 s     | 5 min  |
+| install, views, klayout-pex, pytest, IHP rule script | about 200 s     | 5 min  |
 | prims_sky130 and prims_sg13g2                        | 238 s           | 5 min  |
-| ota_sky130, schematic now, Magic's extraction later  | 74 s            | 8 min  |
+| ota_sky130, on Magic's extraction with its faults    | 171 s           | 8 min  |
 | ota_sg13g2, on an SG13G2 extraction                  | none            | 18 min |
 | pierce_sky130 and pierce_sg13g2, schematic level     | none            | 6 min  |
 | reserve                                              | none            | 3 min  |
-| whole run                                            | 480 s           | 45 min |
+| whole run                                            | 594 s           | 45 min |
 
-The SKY130 OTA takes 74 s on its schematic, almost all in its seven testbenches at eleven corners
-and the 40 offset samples. Its extraction, DRC, LVS and the five faults come with the layout.
+The SKY130 OTA takes 171 s on Magic's extraction: 127 s in its seven testbenches at eleven corners
+with the 40 offset samples, 43 s in its five faults and 11 s in DRC, LVS, extraction and LEF. On
+its schematic the same testbenches took 74 s. Wire resistance is not extracted, because it made
+each testbench run about ten times slower (datasheet *Miller OTA on SKY130*, section 5).
 
 The SG13G2 OTA was timed on its schematic outside CI with the same testbenches (`signoff sim` on a
 scratch configuration at tt, ss_cold and ff_hot). A corner takes about 20 s of testbench time, so

@@ -398,16 +398,17 @@ icmr_high (>= 2.3 V) is met with 2.47 V at sf_hot on SKY130, and icmr_low (<= 1.
 5.4 Against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The OTA testbenches of step 6 ran on the schematics of both design points. The SKY130 figures come
-from ``signoff run signoff/ota_sky130.toml`` on 5c705b0 (*Miller OTA on SKY130*, section 3) and the
-SG13G2 figures from ``signoff sim`` of each testbench at three corners on a scratch configuration of
-the same decks, outside CI. They are listed in the next table beside the analysis.
+The OTA testbenches ran on the schematics of both design points. The SKY130 figures come from
+``signoff sim signoff/ota_sky130.toml ... --schematic`` on 90dd52c, with Cc of 12 units (*Miller
+OTA on SKY130*, section 4), and the SG13G2 figures from ``signoff sim`` of each testbench at three
+corners on a scratch configuration of the same decks, outside CI. They are listed in the next table
+beside the analysis.
 
 =========  ===================  ==================  ==================  =====================
 Kit        Corner               Gain, dB            PM, deg             SR- V/us / noise nV
 =========  ===================  ==================  ==================  =====================
 SKY130     tt                   101.0 (102.7)       79.7 (83.6)         1.18 / 21.0 (1.15 / 22.1)
-SKY130     ff_hot               95.6 (99.1)         69.3 (70.4)         1.20 / 26.7 (1.15 / 28.3)
+SKY130     ff_hot               95.6 (99.1)         69.4 (70.5)         1.20 / 26.7 (1.15 / 28.3)
 SKY130     ss_hot               96.6 (100.1)        80.9 (78.8)         1.11 / 26.8 (1.15 / 28.4)
 SG13G2     tt                   102.2 (104.1)       74.4 (82.1)         1.14 / 15.9 (1.17 / 16.7)
 SG13G2     ss_cold              102.4 (104.0)       83.8 (91.4)         1.10 / 13.4 (1.16 / 13.8)

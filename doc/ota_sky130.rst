@@ -289,7 +289,8 @@ to comp and the 26 fF from first to OUT add 1.0 % to Cc, which lowers the UGF by
 1.0 % and gives back 0.14 deg. SR- falls by 1.8 % at ss_hot, shared between the load at OUT, the
 added Cc, the tail node and the couplings from OUT to VBIAS and from VBIAS to tail, which pull the
 sink's current down while OUT falls. The extraction also gives every device its drain and source
-areas, which the schematic leaves at zero (43 fF at OUT and 115 fF at tail at zero bias).
+areas, which the schematic leaves at zero (43 fF at OUT and 115 fF at tail at zero bias). The
+study's scripts and scratch netlists are not kept in the repository.
 
 The open-loop gain at tt is 101.00 dB from the dc sweep (gain_dc_db) and 101.00 dB from the
 LC-feedback bench (gain_db), two simulations of one figure. The analysis puts the gain 2 dB to
@@ -332,7 +333,8 @@ lowered the mirrored currents by 2 %, and with them the UGF and SR-. The driver'
 the driver are strapped every 6 um through all their source buses, and the resistance no longer
 moves any figure by more than the 1 % that the operating point's tolerance gives. The resistances
 were read from Magic's rc netlist of 3512899 outside CI. The "rc" runs of 3512899 used
-``.option reltol=1e-5`` and those of 64d9eb8 the sign-off's settings.
+``.option reltol=1e-5`` and those of 64d9eb8 the sign-off's settings. Their scratch configurations
+are not kept in the repository.
 
 6. Mismatch
 -----------

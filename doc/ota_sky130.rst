@@ -256,8 +256,8 @@ icmr_low            <= 1.3 V       0.86 V, fs_cold        0.86 V, fs_cold       
 icmr_high           >= 2.3 V       2.58 V, sf_cold        2.25 V, sf_hot         2.47 V, sf_hot
 ==================  =============  =====================  =====================  ====================
 
-The extraction leaves the gain, the supply current, the noise and the rejection where the schematic
-has them, and takes 1.2 deg to 1.8 deg of phase margin, 0.1 % to 1.4 % of the UGF and 0.7 % to
+The extraction leaves the gain, the supply current, the noise and the rejection within 0.5 % of the
+schematic's, and takes 1.3 deg to 1.8 deg of phase margin, 0.1 % to 1.5 % of the UGF and 0.7 % to
 1.8 % of each slew rate. These shifts were taken apart outside CI on the extraction of 3512899,
 whose wiring differs from that of section 2 only in its source straps, with each part of the
 extracted capacitance added alone to the flattened schematic and ac and slew run at ff_hot and

@@ -61,33 +61,33 @@ was made by ``make plots`` (``python -m ducat plot``) and shows the top cell's l
    :width: 100 %
 
 The first stage stands on one vertical axis. The tail and sink array sits above the VSS rail, the
-pair in its p+ ring above it and the load mirror on top, each centred on the axis, so the two
-signal paths of the first stage see the same wiring. The driver stands to the right of the pair and
-load, Cc to its right as a column of 3 by 4 units, and Rz above Cc. Nothing but the pair's core
-sits inside the pair's ring. The wiring is straight third metal running vertically and fourth metal
+pair in its p+ ring above it and the load mirror on top, each centred on the axis, so the two signal
+paths of the first stage see the same wiring. The driver stands to the right of the pair and load,
+Cc to its right as a column of 3 by 4 units, and Rz above Cc. Nothing but the pair's core sits
+inside the pair's ring. The wiring is straight third metal running vertically and fourth metal
 running horizontally, with single cuts from the kit's rule table, and the children keep their own
 first and second metal. The two first-stage outputs (mirror and first) are third-metal straps 6 um
 either side of the axis, 0.5 um wide, 26.8 um and 26.1 um long (``tests/test_block_layouts.py``).
 OUT runs from the driver's drain down through the sink's drain buses to its pin, and Cc's bottom
 plate is joined to it between the tail and sink array and the pair. The sources of the tail and
 sink, the load and the driver reach their rail through third-metal straps every 6 um, each with a
-cut on every source bus of the array (section 5). Cc's top plate reaches Rz over a
-fourth-metal strap of 4.4 um, and neither plate's wiring crosses the pair. INN and INP drop from the
-pair's gate buses to the bottom edge 3 um either side of the axis. They are 53.9 um and 56.7 um
-long, because the two gate buses lie at different heights in the pair.
+cut on every source bus of the array (section 5). Cc's top plate reaches Rz over a fourth-metal
+strap of 4.4 um, and neither plate's wiring crosses the pair. INN and INP drop from the pair's gate
+buses to the bottom edge 3 um either side of the axis. They are 53.9 um and 56.7 um long, because
+the two gate buses lie at different heights in the pair.
 
 VSS runs along the bottom edge as a 2 um first-metal rail, with the VBIAS line in second metal
-0.8 um above it, and VDD runs along the top edge of the ota as a 2 um first-metal rail. ``bias_master``
-carries the VSS rail and the VBIAS line at the same heights, so ota cells placed in a row beside one
-bias master join VSS and VBIAS by abutment, and the ota cells also join VDD. The bias master has no
-VDD rail and is placed at the end of a row. A row of one bias master and three ota cells, placed by
-hand with ``klayout.db`` on 3512899 and labelled at its pins, was clean in DRC and matched its
-netlist of four instances in LVS under ``signoff run --only drc,lvs`` on a scratch configuration.
-That row is not part of CI, and the shared-bias testbench of step 9 is to carry one. Each wire is drawn at least as wide as the 66 uA
-supply-current limit needs at the kit's average DC current density (2.8 mA/um on met1 and met2,
-6.8 mA/um on met3 and met4, 0.29 mA for a via and 0.48 mA for a via2 or via3, at Tj = 90 C, from
-the technology LEF), and the rule widths of 0.14 um and 0.3 um set every width here. A 2 um VSS or
-VDD rail carries 5.6 mA, enough for 84 OTAs in a row.
+0.8 um above it, and VDD runs along the top edge of the ota as a 2 um first-metal rail.
+``bias_master`` carries the VSS rail and the VBIAS line at the same heights, so ota cells placed in
+a row beside one bias master join VSS and VBIAS by abutment, and the ota cells also join VDD. The
+bias master has no VDD rail and is placed at the end of a row. A row of one bias master and three
+ota cells, placed by hand with ``klayout.db`` on 3a018d0 and labelled at its pins, was clean in DRC
+and matched its netlist of four instances in LVS under ``signoff run --only drc,lvs`` on a scratch
+configuration. That row is not part of CI, and the shared-bias testbench of step 9 is to carry one.
+Each wire is drawn at least as wide as the 66 uA supply-current limit needs at the kit's average DC
+current density (2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, 0.29 mA for a via and
+0.48 mA for a via2 or via3, at Tj = 90 C, from the technology LEF), and the rule widths of 0.14 um
+and 0.3 um set every width here. A 2 um VSS or VDD rail carries 5.6 mA, enough for 84 OTAs in a row.
 
 The sizes of both cells and of the ota's children are listed in the next table. Cc's array takes
 34 % of the ota, and its 12 capm units 28 %.
@@ -146,8 +146,8 @@ The 298 fF at OUT and the 127 fF at first lie within the 1 pF and 0.3 pF that th
 in reserve (*Hand sizing of the Miller OTA*, section 5.3). The 59 fF from OUT to comp adds 0.6 % to
 Cc. The inputs differ by 2.0 fF, mostly to tail and VSS. The 18 fF from OUT to VBIAS couples each
 OTA's output onto the bias line that all OTAs of a row share, which the shared-bias testbench of
-step 9 is to measure. The guard-ring check (``make guard-ring``, run by ``make
-test``) finds the p+ ring on VSS around ``ota_pair_core``.
+step 9 is to measure. The guard-ring check (``make guard-ring``, run by ``make test``) finds the p+
+ring on VSS around ``ota_pair_core``.
 
 3. Testbenches
 --------------

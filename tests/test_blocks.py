@@ -245,7 +245,7 @@ def test_square_law_design_is_refused(block):
     (lambda design: design.with_size("driver", Size(300.002, 1.0)), r"driver W = 300\.002 um is off"),
     (lambda design: design.with_size("driver", Size(2000.0, 1.0)), r"driver W = 2000 um does not split"),
     (lambda design: design.with_size("pair", Size(100.01, 2.0)), r"pair W = 100\.01 um does not split"),
-    (lambda design: design.with_cc_units(11), r"cc_units = 11 draws only as 1 x 11"),
+    (lambda design: design.with_cc_units(22), r"cc_units = 22 draws only as 2 x 11"),
     (lambda design: replace(design, mirror=replace(design.mirror, unit=Size(4.005, 4.0))),
      r"\[mirror\] unit W = 4\.005 um does not split"),
     (lambda design: replace(design, mirror=replace(design.mirror, unit=Size(4.0, 12.0))),
@@ -285,14 +285,12 @@ def test_unit_split(kit, width, step, split):
 
 
 @pytest.mark.parametrize("units, shape", [(14, (2, 7)), (16, (4, 4)), (12, (3, 4)), (3, (1, 3)), (1, (1, 1)),
-                                          (7, (1, 7)), (26, (2, 13))])
+                                          (6, (2, 3))])
 def test_cc_shape(units, shape):
     assert cc_shape(units) == shape
 
 
-# 7 units draw as the longest strip allowed, 1 x 7; the next prime and 2 x 17
-# are past it.
-@pytest.mark.parametrize("units", [11, 34])
+@pytest.mark.parametrize("units", [5, 22])
 def test_cc_shape_refuses_a_strip(units):
     with pytest.raises(ValueError, match=f"cc_units = {units}"):
         cc_shape(units)

@@ -24,9 +24,8 @@ Child = Union[InterdigitatedMirror, GuardRing, MimCapArray, PolyResistor]
 FINGER_LIMIT = {"sky130": 12.5, "sg13g2": 10.0}
 MOST_UNITS = 64
 
-# longest side of a Cc array over its shortest, in units; 7 units, half of
-# 14, draw as a single column
-CC_ASPECT = 7
+# longest side of a Cc array over its shortest, in units
+CC_ASPECT = 4
 
 
 # ----------------------------------------------------------------------------

@@ -144,29 +144,24 @@ class PolyResRules:
 
 @dataclass(frozen=True)
 class Metal:
-    """Width, spacing and area rules of a routing metal, in database units,
-    and its average DC current limit in mA per um of width."""
+    """Width and area rules of a routing metal, in database units, and its
+    average DC current limit in mA per um of width."""
 
     width: int
-    space: int
-    wide_space: int
-    wide: int
     area: int
     current_ma_um: float
 
 
 @dataclass(frozen=True)
 class Cut:
-    """A via between two metals, its size and the enclosure on each side, in
-    database units; an end is the larger enclosure on one pair of sides."""
+    """A via between two metals: its size and the end enclosure (the larger
+    of the two a rule gives) of each metal, in database units, and its
+    average DC current limit."""
 
     below: str
     above: str
     size: int
-    space: int
-    below_enclosure: int
     below_end: int
-    above_enclosure: int
     above_end: int
     current_ma: float
 
@@ -177,7 +172,6 @@ class RoutingRules:
 
     metals: Mapping[str, Metal]
     cuts: Mapping[str, Cut]
-    source: str
 
     def metal(self, name: str) -> Metal:
         try:

@@ -126,24 +126,23 @@ POLY_RES_RULES = PolyResRules(
     thick_oxide          = True,
 )
 
-# Block wiring, in nm, from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef)
-# and the periphery rules it cites.  Current limits are the LEF's average DC
-# figures at Tj = 90 C.
+# Block wiring, in nm, from the kit's technology LEF of sky130_fd_sc_hd at
+# the nominal corner and the periphery rules it cites.  Current limits are
+# the LEF's average DC figures at Tj = 90 C.  Spacing is left to DRC.
 ROUTING = RoutingRules(
     metals=frozen_map({
-        #              width  space  wide_space  wide  area(nm2)  mA/um
-        "met1": Metal(   140,   140,        280,  3000,    83000,   2.8),
-        "met2": Metal(   140,   140,        280,  3000,    67600,   2.8),
-        "met3": Metal(   300,   300,        400,  3000,   240000,   6.8),
-        "met4": Metal(   300,   300,        400,  3000,   240000,   6.8),
+        #              width  area(nm2)  mA/um
+        "met1": Metal(   140,     83000,   2.8),   # m1.1, m1.6
+        "met2": Metal(   140,     67600,   2.8),   # m2.1, m2.6
+        "met3": Metal(   300,    240000,   6.8),   # m3.1, m3.6
+        "met4": Metal(   300,    240000,   6.8),   # m4.1, m4.4a
     }),
     cuts=frozen_map({
-        #                below   above  size  space  below  end  above  end    mA
-        "via":  Cut("met1", "met2",  150,  170,    55,   85,    55,   85, 0.29),
-        "via2": Cut("met2", "met3",  200,  200,    40,   85,    65,   65, 0.48),
-        "via3": Cut("met3", "met4",  200,  200,    60,   90,    65,   65, 0.48),
+        #                below   above  size  below end  above end    mA
+        "via":  Cut("met1", "met2",  150,        85,        85, 0.29),   # via.1a, via.5a, m2.5
+        "via2": Cut("met2", "met3",  200,        85,        65, 0.48),   # via2.1a, via2.4a, m3.4
+        "via3": Cut("met3", "met4",  200,        90,        65, 0.48),   # via3.1, via3.5, m4.3
     }),
-    source="technology LEF sky130_fd_sc_hd__nom.tlef, average DC current at Tj = 90 C",
 )
 
 SKY130 = Kit(

@@ -44,8 +44,7 @@ class Wiring:
         self.rules = drawing.kit.routing_rules()
         self.current_ua = current_ua
         self.segments: list[Segment] = []
-        order = list(self.rules.metals)
-        self.order = {name: index for index, name in enumerate(order)}
+        self.order = {name: index for index, name in enumerate(self.rules.metals)}
 
     # rules
     def least_width(self, layer: str) -> int:
@@ -92,9 +91,6 @@ class Wiring:
             for layer, enclosure in ((lower, cut.below_end), (upper, cut.above_end)):
                 side = self.pad(layer, enclosure, cut.size) // 2
                 self.drawing.box(layer, x - side, y - side, x + side, y + side)
-
-    def label(self, net: str, layer: str, box: kdb.Box) -> None:
-        self.drawing.pin(net, layer, box)
 
     # report
     def lengths(self, net: str, layer: str) -> int:

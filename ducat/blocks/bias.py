@@ -5,7 +5,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ducat.blocks.floorplan import MARGIN, Placed, Rails
+from ducat.blocks.floorplan import MARGIN, Placed, Rails, bridge
 from ducat.blocks.parts import Block, Instance, block_netlist, naming, squarest, unit_finger
 from ducat.geometry import Drawing
 from ducat.kits import get_kit
@@ -71,7 +71,7 @@ class BiasMaster(Block):
         quarter = (gate.right - gate.left) // 4
         quarter -= quarter % spec.grid
         for x in (ring.left + quarter, ring.right - quarter):
-            wiring.wire("VSS", "met1", x, rails.vss.center().y, x, ring.center().y, 1000)
+            bridge(wiring, "VSS", x, rails.vss.center().y, ring.center().y)
         sources = mirror.shapes("S", "met2")
         rails.vss_strap(wiring, source.left + quarter, sources)
         rails.vss_strap(wiring, source.right - quarter, sources)

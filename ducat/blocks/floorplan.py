@@ -10,7 +10,7 @@ import klayout.db as kdb
 from ducat.geometry import Drawing, snap_down
 from ducat.routing import Wiring
 
-__all__ = ["Placed", "Rails", "bridge", "centred", "tracks"]
+__all__ = ["Placed", "Rails", "bridge", "centred", "rail_strap", "tracks"]
 
 # rails, gaps and wire widths, in nm
 RAIL = 2000
@@ -73,9 +73,19 @@ def tracks(left: int, right: int, pitch: int, taken: list[int], clearance: int, 
     return found
 
 
-def bridge(wiring: Wiring, net: str, x: int, lower: kdb.Box, upper: kdb.Box) -> None:
-    """First-metal strap from the top of one ring side to the bottom of the one above."""
-    wiring.wire(net, "met1", x, lower.center().y, x, upper.center().y, BRIDGE)
+def bridge(wiring: Wiring, net: str, x: int, lower: int, upper: int) -> None:
+    """First-metal strap between a ring side and a rail or another ring side, given by their centres."""
+    wiring.wire(net, "met1", x, lower, x, upper, BRIDGE)
+
+
+def rail_strap(wiring: Wiring, net: str, x: int, buses: list[kdb.Box], rail_y: int) -> None:
+    """Third-metal strap from source buses to a rail's centre, with a cut on each bus."""
+    ends = [bus.center().y for bus in buses]
+    for y in ends:
+        wiring.via(net, "met2", "met3", x, y)
+    far = max(ends) if rail_y < min(ends) else min(ends)
+    wiring.wire(net, "met3", x, far, x, rail_y, SIGNAL)
+    wiring.via(net, "met1", "met3", x, rail_y)
 
 
 @dataclass(frozen=True)
@@ -102,7 +112,7 @@ class Rails:
     def draw(self, wiring: Wiring, vdd_bottom: int | None = None) -> None:
         drawing = wiring.drawing
         middle = RAIL // 2
-        wiring.wire("VSS", "met1", RAIL // 2, middle, self.width - RAIL // 2, middle, RAIL)
+        wiring.wire("VSS", "met1", middle, middle, self.width - middle, middle, RAIL)
         eighth = self.width // 8 - self.width // 8 % drawing.kit.grid
         drawing.pin("VSS", "met1", self.vss, kdb.Point(eighth, self.vss.center().y))
         line = self.vbias
@@ -112,18 +122,12 @@ class Rails:
             drawing.pin("VBIAS", "met2", kdb.Box(left, line.bottom, left + RAIL, line.top))
         if vdd_bottom is not None:
             top = vdd_bottom + RAIL
-            wiring.wire("VDD", "met1", RAIL // 2, vdd_bottom + middle, self.width - RAIL // 2, vdd_bottom + middle,
-                        RAIL)
+            wiring.wire("VDD", "met1", middle, vdd_bottom + middle, self.width - middle, vdd_bottom + middle, RAIL)
             drawing.pin("VDD", "met1", kdb.Box(0, vdd_bottom, self.width, top),
                         kdb.Point(eighth, vdd_bottom + middle))
 
     def vss_strap(self, wiring: Wiring, x: int, buses: list[kdb.Box]) -> None:
-        """Third-metal strap from source buses down to the VSS rail, with a cut on each bus."""
-        top = max(bus.center().y for bus in buses)
-        for bus in buses:
-            wiring.via("VSS", "met2", "met3", x, bus.center().y)
-        wiring.wire("VSS", "met3", x, top, x, RAIL // 2, SIGNAL)
-        wiring.via("VSS", "met1", "met3", x, RAIL // 2)
+        rail_strap(wiring, "VSS", x, buses, self.vss.center().y)
 
     def vbias_strap(self, wiring: Wiring, x: int, bus: kdb.Box) -> None:
         """Third-metal strap from a gate bus down to the VBIAS line."""

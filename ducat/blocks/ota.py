@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ducat.blocks.floorplan import GAP, MARGIN, RAIL, SIGNAL, Placed, Rails, bridge, centred, tracks
+from ducat.blocks.floorplan import (GAP, MARGIN, RAIL, SIGNAL, Placed, Rails, bridge, centred, rail_strap,
+                                    tracks)
 from ducat.blocks.parts import (Block, Instance, block_netlist, cc_shape, naming, squarest, unit_finger,
                                 unit_split)
 from ducat.geometry import Drawing, snap_down, to_dbu
@@ -198,18 +199,15 @@ class Ota(Block):
         bottom = tail_sink.ring("bottom")
         eighth = snap_down(bottom.width() // 8, grid)
         for step in (1, 3, 5, 7):
-            x = bottom.left + step * eighth
-            wiring.wire("VSS", "met1", x, rails.vss.center().y, x, bottom.center().y, 1000)
+            bridge(wiring, "VSS", bottom.left + step * eighth, rails.vss.center().y, bottom.center().y)
         for x in (axis - 9 * um, axis + 9 * um):
-            bridge(wiring, "VSS", x, tail_sink.ring("top"), pair.ring("bottom"))
-            wiring.wire("VDD", "met1", x, load.ring("top").center().y, x, rail_y, 1000)
+            bridge(wiring, "VSS", x, tail_sink.ring("top").center().y, pair.ring("bottom").center().y)
+            bridge(wiring, "VDD", x, load.ring("top").center().y, rail_y)
         for x in (driver.box.left + driver.box.width() // 4, driver.box.right - driver.box.width() // 4):
-            x -= x % grid
-            wiring.wire("VDD", "met1", x, driver.ring("top").center().y, x, rail_y, 1000)
+            bridge(wiring, "VDD", x - x % grid, driver.ring("top").center().y, rail_y)
         sides = [box for box in rz.shapes("SUB", "met1") if box.height() > box.width()]
         side = min(sides, key=lambda box: box.left)
-        sub_x = side.center().x - side.center().x % grid
-        wiring.wire("VSS", "met1", sub_x, rails.vss.center().y, sub_x, side.center().y, 1000)
+        bridge(wiring, "VSS", side.center().x - side.center().x % grid, rails.vss.center().y, side.center().y)
 
         # OUT: driver drain down to the sink drain and on to the pin
         drain = driver.bus("D0", -1)
@@ -300,9 +298,5 @@ class Ota(Block):
         um = 1000
         left = max(bus.left for bus in buses) + 1 * um
         right = min(bus.right for bus in buses) - 1 * um
-        bottom = min(bus.center().y for bus in buses)
         for x in tracks(left, right, 6 * um, crossing, 3 * um, wiring.kit.grid):
-            for bus in buses:
-                wiring.via("VDD", "met2", "met3", x, bus.center().y)
-            wiring.wire("VDD", "met3", x, bottom, x, rail_y, SIGNAL)
-            wiring.via("VDD", "met1", "met3", x, rail_y)
+            rail_strap(wiring, "VDD", x, buses, rail_y)

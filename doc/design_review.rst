@@ -428,4 +428,10 @@ was signed off on Magic's extraction.
      - One run with ``parasitics = "rc"`` outside CI on 64d9eb8: 58.58 uA at ff_hot, and PM, UGF
        and SR- within 1 % of the sign-off (*Miller OTA on SKY130*, section 5).
        tests/test_block_layouts.py checks the VSS straps across the array.
+   * - L6
+     - Rows of eight ota cells on one bias master fail slew rate or supply current, because each
+       ota mirrors VBIAS against its own VSS past the rail's IR drop.
+     - medium
+     - The documents limit a row to four.
+     - ducat:bench:shared_bias.
 

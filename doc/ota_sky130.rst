@@ -13,9 +13,10 @@ the project's primitives with the sizes of ``designs/ota_sky130.toml`` (*Hand si
 OTA*, section 1). An NMOS common-centroid pair inside a p+ guard ring on VSS drives a PMOS mirror
 load. A PMOS driver and an NMOS sink form the second stage, and Cc in series with Rz runs from the
 first stage's output to OUT. The tail and the sink are one interdigitated array of 4/4 um units whose
-gate is VBIAS, so any number of OTAs hang on one ``bias_master``, the diode-connected master of five
-of the same units. The reference of 10 uA enters VBIAS from outside. Every binding row of the
-specification holds on Magic's extraction of the layout at all eleven locked corners.
+gate is VBIAS, so several OTAs, up to the four ota cells of the shared-bias row (section 2), hang on
+one ``bias_master``, the diode-connected master of five of the same units. The reference of 10 uA
+enters VBIAS from outside. Every binding row of the specification holds on Magic's extraction of the
+layout at all eleven locked corners.
 
 The pins are listed in the next table.
 
@@ -87,7 +88,11 @@ configuration. That row is not part of CI, and the shared-bias testbench of step
 Each wire is drawn at least as wide as the 66 uA supply-current limit needs at the kit's average DC
 current density (2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, 0.29 mA for a via and
 0.48 mA for a via2 or via3, at Tj = 90 C, from the technology LEF), and the rule widths of 0.14 um
-and 0.3 um set every width here. A 2 um VSS or VDD rail carries 5.6 mA, enough for 84 OTAs in a row.
+and 0.3 um set every width here. A 2 um VSS or VDD rail carries 5.6 mA, but its IR drop limits a
+row, because each ota mirrors VBIAS against its own VSS. A row of eight ota cells fails the
+slew-rate row at ss_hot when the rails are fed at the master's end, and the supply-current row at tt
+when they are fed at the far end, so a row holds at most the four ota cells of the shared-bias
+testbench, which is not yet built.
 
 The sizes of both cells and of the ota's children are listed in the next table. Cc's array takes
 34 % of the ota, and its 12 capm units 28 %.

@@ -163,8 +163,9 @@ bias_master.gds and their LEF beside the netlists. The children are placed as su
 `ducat/blocks/floorplan.py` and `ducat/routing.py`: straight third metal vertically and fourth metal
 horizontally, single cuts from the kit's rule table, and every wire held to the block's 66 uA at the
 kit's DC current density. VSS and the VBIAS line run along the bottom edge of both cells at the same
-heights, and VDD along the top of the ota, so ota cells placed in a row beside a bias master join
-them by abutment. `make plots` writes the plot of the ota in the datasheet with `python -m ducat
+heights, and VDD along the top of the ota, so up to four ota cells placed in a row beside a bias
+master join them by abutment. The rails' IR drop limits a longer row (*Miller OTA on SKY130*,
+section 2). `make plots` writes the plot of the ota in the datasheet with `python -m ducat
 plot`. On SG13G2 the blocks are netlists only until step 8.
 
 ## 4. Hand sizing
